@@ -1,0 +1,106 @@
+Design review of the plan
+=========================
+
+The plan was reviewed twice before circuit work, by reading and hand calculation only. Each row gives the
+failing case, its severity, the fix taken into the plan, and the run that covers it. The status of each
+row today, with the run that shows it, is kept in the review table of docs/review.md.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - ``samp = track OR clk`` follows the clock once track is low, so the top plates and TGs reconnect on
+       every clock-high half of the decisions and every code is wrong
+     - fatal
+     - clock-gate latches transparent while clk is low; track and cmp_en change only on rising edges
+     - top bench: 16 words and the samp_in_decisions row
+   * - R2
+     - at ss, -40 C, 1.08 V a plain TG is in weak inversion at 0.6 V, giving a Ron spread over 10:1 and
+       about -55 dBc THD
+     - binding row
+     - bootstrapped NMOS gate in every input TG, PMOS kept
+     - sampler bench at every corner; Ron(vin) sweep at ss_cold in the design notes
+   * - R3
+     - a TG to VCM stalls the bottom plates short of 0.6 V at ss_cold
+     - fatal at ss_cold
+     - split capacitor halves: mid level from one half on VREFP and one on VREFN
+     - top bench at every corner (function)
+   * - R4
+     - ``NAND(CLK, PD)`` runs the clock in sleep and stops it awake; an asynchronous PD cuts runt edges
+     - binding row
+     - clock gate at the pin with PD_b latched while CLK is low
+     - pd bench with CLK running; wake bench
+   * - R5
+     - hold driven by both the controller and the sampler puts a bottom plate on the input and a reference
+       at once for about 1 ns
+     - binding row
+     - hold made only in the sampler, with break-before-make both ways
+     - sampler bench: bbm gap rows
+   * - R6
+     - the start-up branch fights the power-down clamp; settling timed from the start of the VDD ramp
+     - binding row
+     - pd opens the start-up branch and clamps both gate lines; settle timed from VDD final and from PD
+     - pd_current at ff_hot; bias_startup at every corner
+   * - R7
+     - at ss_cold a high preamp gain drops the latch input common mode below what its pair needs
+     - binding row
+     - preamp I*R at most 0.3 V, tail Vdsat at most 80 mV, pair area at least 8 um2
+     - comparator bench at top-plate CM 0.78 and 0.80 V; comp_offset
+   * - R8
+     - PD release at any phase can leave flops out of reset; power-up with PD low never resets
+     - fatal
+     - reset by PD through a two-flop synchronizer; PD high while VDD ramps; benches start with PD high
+     - wake bench; the logic bench and reset test (not built yet)
+   * - R9
+     - the SNDR budget mixed reference points and had 1.1 dB of margin, not 1.8
+     - binding row
+     - every item referred to the input, top-plate parasitic at most 0.15 pF, budget redone
+     - sndr (model, not built yet); preamp_noise
+   * - R10
+     - CI estimated at 40 to 70 minutes
+     - CI
+     - three mismatch samples a corner for the model rows, cheap fits, minutes set from runs
+     - CI prints its wall time
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - each CDAC bit has two halves that sit on different references during hold, but the plan gave
+       them one bottom-plate net and one TG, which shorts VREFP to VREFN (or needs switches that cannot
+       pass 0.6 V at ss_cold)
+     - fatal
+     - each half has its own bottom-plate net and bootstrapped TG, 18 a side including the terminating pair
+     - top bench (function_tt, function)
+   * - S2
+     - the model's SNDR fit has no comparator noise, kT/C or comparator delay, so the binding row can pass
+       with comparator noise that would miss 50 dB
+     - binding row
+     - the sndr command runs .noise at its corner, fits comparator delay, and adds random comparator noise
+       at each decision and kT/C at each sample, labelled as an estimate
+     - sndr (model, not built yet)
+   * - S3
+     - reading THD from the raw held top plates measures the preamp's nonlinear input capacitance under a
+       0.16 V swing, not the sampled charge
+     - binding row
+     - the sampler bench applies each sample's final SAR code before reading the small remaining
+       top-plate difference, and refers code plus residue to the input
+     - sampler bench (thd_sampled)

@@ -1,0 +1,97 @@
+import numpy as np
+import pytest
+
+from twinsar.metrics import RecordError
+from twinsar.words import COLUMNS, LSB, code_centre, decode, ideal_code, read_table
+
+VDD = 1.2
+PERIOD = 1 / 60e6
+STEP = 0.1e-9
+
+
+def waveforms(codes, channels, glitch=None, unknown=None):
+    """A clean table: each word sampled 9.5 periods before its strobe."""
+    time = np.arange(0, (len(codes) * 6 + 20) * PERIOD, STEP)
+    table = {name: np.zeros_like(time) for name in COLUMNS[1:]}
+    table["time"] = time
+    vin = np.zeros_like(time)
+    for number, (code, channel) in enumerate(zip(codes, channels)):
+        start = (6 * number + 1) * PERIOD
+        track = (time >= start + 0.5 * PERIOD) & (time < start + 2.5 * PERIOD)
+        table[f"samp{channel}"][track] = VDD
+        vin[(time >= start) & (time < start + 6 * PERIOD)] = code_centre(code)
+        strobe = (time >= start + 12 * PERIOD) & (time < start + 13 * PERIOD)
+        table["dvalid"][strobe] = VDD
+        table["dch"][strobe] = VDD * channel
+        for bit in range(9):
+            table[f"dout{bit}"][strobe] = VDD * ((code >> bit) & 1)
+        if glitch == number:
+            table[f"samp{channel}"][(time > start + 6 * PERIOD) & (time < start + 6.5 * PERIOD)] = VDD
+        if unknown == number:
+            table["dout4"][strobe] = VDD / 2
+    table["vinp"] = 0.6 + vin / 2
+    table["vinn"] = 0.6 - vin / 2
+    return table
+
+
+def write(path, table, names=COLUMNS):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in zip(*(table[name] for name in names)):
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def test_ideal_code_edges():
+    assert ideal_code(0.0) == 256
+    assert ideal_code(-1e-9) == 255
+    assert ideal_code(0.4 - 1e-9) == 511
+    assert ideal_code(-0.4) == 0
+    assert ideal_code(5.0) == 511 and ideal_code(-5.0) == 0
+    for code in (0, 1, 17, 255, 256, 400, 511):
+        assert ideal_code(code_centre(code)) == code
+    assert code_centre(256) == pytest.approx(LSB / 2)
+
+
+def test_words_decode_with_channel_and_sampled_input(tmp_path):
+    codes, channels = [16, 48, 300, 511, 0], [0, 1, 0, 1, 0]
+    write(tmp_path / "words.txt", waveforms(codes, channels))
+    words = decode(read_table(tmp_path / "words.txt"), VDD, PERIOD)
+    assert [word.code for word in words] == codes
+    assert [word.channel for word in words] == channels
+    assert [ideal_code(word.vin) for word in words] == codes
+    assert not any(word.samp_glitch for word in words)
+
+
+def test_bit_order_is_msb_first():
+    words = decode(waveforms([0b100000001, 0b000000010], [0, 1]), VDD, PERIOD)
+    assert [word.code for word in words] == [257, 2]
+
+
+def test_samp_rising_during_decisions_is_flagged():
+    words = decode(waveforms([10, 20, 30], [0, 1, 0], glitch=1), VDD, PERIOD)
+    assert [word.samp_glitch for word in words] == [False, True, False]
+
+
+def test_unknown_bit_fails():
+    with pytest.raises(RecordError, match="dout4 is unknown"):
+        decode(waveforms([10, 20], [0, 1], unknown=1), VDD, PERIOD)
+
+
+def test_missing_column_fails(tmp_path):
+    write(tmp_path / "words.txt", waveforms([10], [0]), names=COLUMNS[:-1])
+    with pytest.raises(RecordError, match="no column dout0"):
+        read_table(tmp_path / "words.txt")
+
+
+def test_garbled_table_fails(tmp_path):
+    write(tmp_path / "words.txt", waveforms([10], [0]))
+    lines = (tmp_path / "words.txt").read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    (tmp_path / "words.txt").write_text("\n".join(lines))
+    with pytest.raises(RecordError, match="not numeric"):
+        read_table(tmp_path / "words.txt")
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RecordError):
+        read_table(tmp_path / "none.txt")

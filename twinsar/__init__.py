@@ -1,0 +1,1 @@
+"""Host-side measurement code for the twinsar ADC macro."""

@@ -1,0 +1,95 @@
+"""Output words of a whole-circuit transient, read from its waveform table."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from twinsar.metrics import RecordError
+
+BITS = 9
+FULL_SCALE = 0.8
+LSB = FULL_SCALE / 2**BITS
+COLUMNS = ["time", "vinp", "vinn", "samp0", "samp1", "dvalid", "dch"] + [f"dout{bit}" for bit in range(BITS - 1, -1, -1)]
+
+
+@dataclass
+class Word:
+    time: float       # DVALID rising edge
+    channel: int
+    code: int
+    sampled_at: float  # the channel's samp falling edge that started its decisions
+    vin: float        # differential input at that instant
+    samp_glitch: bool  # samp rose during the decisions
+
+
+def read_table(path):
+    """A wrdata table (one time column, vector names on the first line) as a dict of arrays."""
+    try:
+        with open(path) as handle:
+            names = handle.readline().split()
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from error
+    missing = [name for name in COLUMNS[1:] if name not in names]
+    if missing:
+        raise RecordError(f"{path}: no column {', '.join(missing)}")
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise RecordError(f"{path}: a row is not numeric or not complete") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != len(names):
+        raise RecordError(f"{path}: {table.shape[0] if table.ndim else 0} rows of {len(names)} columns expected")
+    if not np.all(np.isfinite(table)):
+        raise RecordError(f"{path}: a value is not finite")
+    return {"time": table[:, 0], **{name: table[:, index] for index, name in enumerate(names) if index}}
+
+
+def crossings(time, wave, level, rising):
+    """Times where wave crosses level, upwards or downwards, linearly interpolated."""
+    above = wave > level
+    edges = np.flatnonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])
+    fraction = (level - wave[edges]) / (wave[edges + 1] - wave[edges])
+    return time[edges] + fraction * (time[edges + 1] - time[edges])
+
+
+def logic_level(table, name, when, vdd):
+    """0 or 1 at time `when`; a level between 30 % and 70 % of vdd is unknown and fails."""
+    value = float(np.interp(when, table["time"], table[name]))
+    if 0.3 * vdd < value < 0.7 * vdd:
+        raise RecordError(f"{name} is unknown ({value:.3f} V) at {when * 1e9:.2f} ns")
+    return int(value > 0.5 * vdd)
+
+
+def decode(table, vdd, period):
+    """Every word strobed by DVALID, read half a period after its rising edge."""
+    time = table["time"]
+    words = []
+    for strobe in crossings(time, table["dvalid"], vdd / 2, rising=True):
+        when = strobe + period / 2
+        if when > time[-1]:
+            raise RecordError(f"the record ends inside the DVALID strobe at {strobe * 1e9:.2f} ns")
+        channel = logic_level(table, "dch", when, vdd)
+        code = 0
+        for bit in range(BITS - 1, -1, -1):
+            code = 2 * code + logic_level(table, f"dout{bit}", when, vdd)
+        samp = table[f"samp{channel}"]
+        falls = crossings(time, samp, vdd / 2, rising=False)
+        # The sampling edge leads the strobe by 9.5 periods; a later fall is a glitch of its own.
+        falls = falls[falls < strobe - 8 * period]
+        if not falls.size:
+            raise RecordError(f"a word at {strobe * 1e9:.2f} ns has no sampling edge on channel {channel} before it")
+        sampled_at = falls[-1]
+        vin = float(np.interp(sampled_at, time, table["vinp"] - table["vinn"]))
+        inside = (time > sampled_at + period / 4) & (time < strobe - period / 4)
+        words.append(Word(strobe, channel, code, sampled_at, vin, bool(np.any(samp[inside] > vdd / 2))))
+    return words
+
+
+def ideal_code(vin):
+    """The code whose step holds the differential input: code D spans (D - 256) to (D - 255) LSB."""
+    return int(np.clip(np.floor(vin / LSB) + 2 ** (BITS - 1), 0, 2**BITS - 1))
+
+
+def code_centre(code):
+    """Differential input at the centre of a code's step."""
+    return (code - 2 ** (BITS - 1) + 0.5) * LSB

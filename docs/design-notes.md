@@ -1,0 +1,91 @@
+# Design notes
+
+Each entry is a design failure met while building the macro: what failed, its cause, the fix, and the run
+that showed it. Runs are `signoff sim signoff/twinsar.toml BENCH --corner C` unless a scratch deck is named;
+figures are from the schematic with estimated wire loads.
+
+## Comparator
+
+- **The latch decided positive for every input.** outp stayed high for both signs of a 0.8 mV input. The NAND
+  SR latch loaded the StrongARM outputs unequally depending on its stored state, which was worth more than
+  3.6 mV at the latch input, and a 4 um clocked tail left only about 0.1 ns to integrate. We put identical
+  two-inverter buffers between the StrongARM and the SR latch and cut the clocked tail to 2 um.
+  Run: comparator bench at tt, every delay measure empty before the fix, 0.45 ns and no wrong decision after.
+- **Preamp gain 4.46 against 5.5 planned.** The hand calculation left out the pair's output resistance (about
+  78 kohm) in parallel with the 20 kohm load. The load went to 29.6 kohm at the final current, gain 5.3.
+  Run: a debug copy of the comparator bench at tt (3.57 mV out for 0.8 mV in).
+- **Static current 43.9 uA at ff_hot against the 40 uA budget.** The PTAT-over-R bias gives 1.5 times its
+  typical current there. The typical tail current went down to 25 uA, giving 38.0 uA at ff_hot.
+  Run: comparator bench at ff_hot.
+- **Tail Vdsat 90 mV at ss_cold against the 80 mV budget (open).** The model's saturation voltage bottoms out
+  at about 87 mV in weak inversion at -40 C; widening the tail from 48 to 128 um moved it only from 89.7 to
+  87.3 mV. The tail keeps 0.39 V of Vds, about 0.3 V more than it needs, so we left the budget line unmet.
+  Run: a scratch vdss sweep at ss_cold.
+- **Bench traps.** Measure vectors were lost after `reset` (ngspice plot scoping), so the offset search keeps
+  its values in `set` variables. A transient with no maximum step ran past 3 minutes, so the comparator bench
+  keeps a 20 ps maximum step. An `.op` left the SR latch metastable at about 100 uA, so every bench starts
+  from a transient.
+
+## Bias
+
+- **The first start-up branch drew 0.71 uA at ff_hot and still injected at ss_cold.** Its pull-up (0.15/10)
+  was too strong against a sense device in weak inversion at ss_cold: the ss_cold tail current fell from 22.1
+  to 19.3 uA once the start-up was replaced (the old start-up node itself was not probed). The kick node is now
+  precharged high in power-down with its series switch open, and the always-on pull-up is 40 um long
+  (0.18 uA at ff_hot). Runs: bias bench at ss_cold; an operating-point deck at ff_hot.
+- **Power-down leakage 1.97 uA at ff_hot for the bias cell and two comparators.** The weak-inversion tail and
+  K device at L = 0.5 um leak 0.5 to 0.7 uA each at Vgs = 0 (L = 1 um was worse, 1.84 against 0.68 uA).
+  L = 0.3 um at the same W/L brought the total to 0.82 uA. Runs: bias bench at ff_hot and a scratch leakage sweep.
+
+## Clock cells and controller
+
+- **Output bits scrambled in the co-simulation.** With one 48-bit output vector, track0 rose 13.5 cycles after
+  READY and the first frame started on edge 85 instead of 60. The d_cosim shim of ngspice tests each output
+  bit with a 32-bit mask, so bits 32 to 47 alias onto lower bits. The wrapper now has one input vector and
+  three output vectors of at most 32 bits; Verilator orders them by storage size, then by declaration, and the
+  cosim make rule checks that order. Runs: a short clock-and-controller scratch deck at tt, and a digital-only deck.
+- **Icarus would not elaborate the controller.** A per-channel loop with a variable index into packed 2-D
+  arrays was refused; a generate loop per channel replaced it. Run: `iverilog -g2012`.
+- **Verilator read a comment as a pragma.** A comment starting with the tool's name raised BADVLTPRAGMA and
+  was reworded. Run: `verilator --lint-only -Wall`.
+- **A long clock-and-controller run never finished.** `.tran 5p 6.3u` took its maximum step from the 5 ps
+  print step; an explicit 100 ps maximum step made it finish in about 7 minutes. Run: scratch deck at tt.
+
+## Sampler and DAC
+
+- **Tracking tau 0.331 to 0.340 ns at ss_cold, over the 0.3 ns budget.** The first cut had switches of 1/32 um a
+  half-unit, an 80 um top-plate switch and a 0.6 pF bootstrap capacitor. Switches of 3/64 um a half-unit, a 120 um
+  top-plate switch and a 0.8 pF bootstrap capacitor gave 0.256 to 0.262 ns for bit 7 over 0.4 to 0.8 V (6 ps of
+  variation). Run: a scratch tracking deck (10 mV step, 50 ohm source, DAC load) at ss_cold.
+- **Ron(vin) of a bootstrapped bit-7 half switch at ss_cold** (the review's Ron sweep): 182, 191, 197, 194 and
+  184 ohm at 0.4, 0.5, 0.6, 0.7 and 0.8 V, with the bootstrapped Vgs at 0.996, 0.990 and 0.981 V at 0.4, 0.6 and
+  0.8 V. A plain gate would be in weak inversion at 0.6 V there. Run: a scratch Ron deck at ss_cold.
+- **A DAC step of 6 mV instead of 0.18 V, with VREFP pulled to 1.17 V.** The switch junction areas were written
+  as `0.34u*w/1u`, a million times too large. Fixed to `0.34u*w`. Run: a short scratch DAC deck at tt.
+- **The operating point failed** with gmin and source stepping, with the top plates floating. The sampler bench
+  now starts with a power-up transient with samp low for 40 ns. Run: a scratch function deck at tt.
+- **Trapezoidal integration stopped with 'timestep too small' at up7 during power-up.** Gear integration is kept.
+  Run: a profile deck at tt.
+- **The sampler bench took 19.5 CPU minutes at reltol 1e-4**, about 940 Newton iterations a cycle, mostly when hold
+  rises (36 bottom plates slew onto 50 ohm references) and at the start of tracking. reltol 1e-3 (THD -89.0 against
+  -88.3 dBc at tt) and one driver a code input cut it to 8.4 to 9.3 minutes, still over the 4 minutes planned.
+  trtol 20 was slower and itl4 changed nothing: the rejected points are truncation-error rejections.
+  Run: sampler bench and a profile deck at tt.
+
+## Whole circuit
+
+- **The first whole-circuit run at tt did not finish in 60 minutes.** The macro had about 1,320 PSP transistors,
+  832 of them in the DAC's interlocked switch drivers (26 devices for each code input), and loading the
+  transistor models took about 17 ms a Newton iteration. We moved the hold gating from every switch to one
+  pair of rail switches a side: the terminating pair's bottom plates are the side's VREFN and VREFP rails,
+  which open while hold is low, and each half is then an inverter between its side's rails (10 devices for
+  each code input). That cut the macro to about 815 transistors. With reltol 1e-3 and a 1 ns maximum step the
+  run finished in 26 CPU minutes with all 16 codes exact (code_error_lsb = 0). Runs: the top bench at tt with
+  reltol 1e-4 (stopped at 60 minutes) and a scratch copy of it with the new DAC at reltol 1e-3 (1554 s).
+- **reltol 1e-3 with trtol restored to 7 stopped with 'timestep too small'** at 35 ns. ngspice lowers trtol to 1
+  when XSPICE devices are present, and raising it back (`set xtrtol=7`) did not pay at reltol 1e-4 either
+  (67 against 71 ns of simulated time a minute). The benches keep the default. Runs: scratch copies of the top
+  bench at tt.
+- **A whole-circuit run takes about 26 CPU minutes, against 10 planned (open).** Between decisions a conversion
+  cycle costs about 14 s: both comparators regenerate, the controller's bridges switch the DAC drivers, and every
+  transistor is evaluated at each of the short steps those events need. We have not yet found the next factor.
