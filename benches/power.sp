@@ -30,9 +30,9 @@ meas tran p_vdd_avg avg p_vdd from=$&t_from to=$&t_to
 meas tran p_vrefp_avg avg p_vrefp from=$&t_from to=$&t_to
 meas tran p_vrefn_avg avg p_vrefn from=$&t_from to=$&t_to
 
-* The window must hold twenty words, or the macro was not converting.
-meas tran strobe20 when v(dvalid)=0.5 rise=20
-let words_in_window = (strobe20 < t_to)
+* The window must hold eighteen words (nine a channel), or the macro was not converting.
+meas tran strobe18 when v(dvalid)=0.5 rise=18
+let words_in_window = 18*(strobe18 < $&t_to)
 let vdd_mw = p_vdd_avg*1e3
 let vrefp_mw = abs(p_vrefp_avg)*1e3
 let vrefn_mw = abs(p_vrefn_avg)*1e3

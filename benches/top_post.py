@@ -6,7 +6,7 @@ import sys
 sys.path.insert(0, os.getcwd())
 
 from twinsar.metrics import RecordError  # noqa: E402
-from twinsar.words import decode, ideal_code, read_table  # noqa: E402
+from twinsar.words import decode, ideal_code, read_table, staircase_error  # noqa: E402
 
 WORDS = 16
 PERIOD = 1 / 60e6
@@ -25,7 +25,7 @@ def main():
     if channels != [number % 2 for number in range(WORDS)]:
         raise RecordError(f"channels {channels} do not alternate from channel 0")
     print(f"words = {len(words)}")
-    print(f"code_error_lsb = {max(abs(word.code - ideal_code(word.vin)) for word in words)}")
+    print(f"code_error_lsb = {staircase_error(words)}")
     print(f"samp_glitches = {sum(word.samp_glitch for word in words)}")
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from twinsar.metrics import RecordError
-from twinsar.words import COLUMNS, LSB, code_centre, decode, ideal_code, read_table
+from twinsar.words import COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error, wake_error
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -95,3 +95,30 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(RecordError):
         read_table(tmp_path / "none.txt")
+
+
+def word(channel, code, vin=0.0):
+    return Word(0.0, channel, code, 0.0, vin, False)
+
+
+@pytest.mark.parametrize("first, second", [(3, 1), (1, 3)])
+def test_staircase_error_takes_the_worst_word_in_either_order(first, second):
+    words = [word(0, 100 + first, code_centre(100)), word(1, 200 - second, code_centre(200))]
+    assert staircase_error(words) == max(first, second)
+
+
+@pytest.mark.parametrize("drift0, drift1", [(2, 5), (5, 2)])
+def test_wake_error_takes_the_worse_channel_in_either_order(drift0, drift1):
+    words = []
+    for number in range(4):
+        words.append(word(0, 300 + (drift0 if number == 0 else 0)))
+        words.append(word(1, 300 - (drift1 if number == 0 else 0)))
+    assert wake_error(words, 4) == max(drift0, drift1)
+
+
+def test_wake_error_needs_every_word():
+    words = [word(0, 300), word(1, 300)] * 3 + [word(0, 300)]
+    with pytest.raises(RecordError, match="channel 1 gave 3 words, 4 expected"):
+        wake_error(words, 4)
+    with pytest.raises(RecordError):
+        staircase_error([])

@@ -93,3 +93,21 @@ def ideal_code(vin):
 def code_centre(code):
     """Differential input at the centre of a code's step."""
     return (code - 2 ** (BITS - 1) + 0.5) * LSB
+
+
+def staircase_error(words):
+    """Worst distance, in codes, of any word from the code of its sampled input."""
+    if not words:
+        raise RecordError("no word to judge")
+    return max(abs(word.code - ideal_code(word.vin)) for word in words)
+
+
+def wake_error(words, per_channel):
+    """Worst distance, over both channels, of a channel's first word from its word number per_channel."""
+    worst = 0
+    for channel in (0, 1):
+        codes = [word.code for word in words if word.channel == channel]
+        if len(codes) < per_channel:
+            raise RecordError(f"channel {channel} gave {len(codes)} words, {per_channel} expected")
+        worst = max(worst, abs(codes[0] - codes[per_channel - 1]))
+    return worst

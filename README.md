@@ -32,7 +32,7 @@ stands in signoff/pending, which lists what is not met or not built yet.
 | `make top` | builds the co-simulated controller and runs the whole circuit at typical (16 stepped conversions) |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 
-`.ci/run` installs the Python packages (pytest, numpy, scipy) and calls `make check`. It expects ngspice 45
+`.ci/run` installs the Python packages (pytest, numpy) and calls `make check`. It expects ngspice 45
 with vlnggen, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` as installed on the project's machines.
 
 ## Layout of the repository
