@@ -89,3 +89,26 @@ figures are from the schematic with estimated wire loads.
 - **A whole-circuit run takes about 26 CPU minutes, against 10 planned (open).** Between decisions a conversion
   cycle costs about 14 s: both comparators regenerate, the controller's bridges switch the DAC drivers, and every
   transistor is evaluated at each of the short steps those events need. We have not yet found the next factor.
+- **Reading THD from the raw held top plates (second review, S3).** With the comparator and its bias as the load
+  and every code left at zero, the held top-plate differential read back through a gives -72.1 dBc at tt; the
+  sampler bench, which applies each sample's SAR code first and reads only the small residue, gives -83.6 dBc
+  on the same circuit. The 11.5 dB is the comparator input pair's nonlinear capacitance under the 0.16 V swing,
+  as the review predicted, though with this pair (12/0.7 um) it does not reach the -60 dBc limit. The bench keeps
+  the code-applied reading. Runs: a scratch copy of the sampler bench with zero codes at tt (raw_thd_dbc = -72.09),
+  and the sampler bench at tt (thd_dbc = -83.55).
+- **The DAC gain read failed once the comparator loaded the sampler bench.** The up7 calibration step at 15 ns fell
+  inside the bias cell's 60 ns start-up, while the comparator's input capacitance was still moving the floating
+  top plates, so the settling measure found nothing. The bench schedule moved 100 ns later (calibration at
+  115 ns, first sample at 173 ns), and the generator rewrote the codes. Run: sampler bench at tt.
+- **Top-plate parasitic 168 fF a side against the 0.15 pF budget (open).** The sampler bench reads a = 0.878 at tt
+  (0.895 at ss_cold, 0.856 at ff_hot). About 80 fF of it is the comparator's input pair in differential mode and
+  50 fF the wiring estimate. It scales input-referred comparator noise and offset by 1/a; the budget line is
+  left unmet until the layout gives the wiring. Run: sampler bench at every corner (gain_a).
+- **A whole-circuit bench stopped with 'timestep too small' at 34 ns**, while VDD ramps with PD high, with a 1 ns
+  maximum step (wake bench at tt). A 400 ps maximum step passes the ramp; a 200 ns ramp with the 1 ns step was not
+  tried to the end. Every whole-circuit bench keeps 400 ps. Runs: wake bench at tt, and scratch copies of it cut at
+  120 ns.
+- **The power bench's converting check would have voided its run.** It waited for the twentieth DVALID, which
+  falls after the end of the run. It now counts the eighteenth, inside the averaging window, and prints
+  words_in_window, held by the project's power_converting row. Found by reading the deck after the first full run
+  had started.
