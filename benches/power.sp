@@ -32,7 +32,7 @@ meas tran p_vrefn_avg avg p_vrefn from=$&t_from to=$&t_to
 
 * The window must hold eighteen words (nine a channel), or the macro was not converting.
 meas tran strobe18 when v(dvalid)=0.5 rise=18
-let words_in_window = 18*(strobe18 < $&t_to)
+let words_in_window = 18*(strobe18 lt t_to)
 let vdd_mw = p_vdd_avg*1e3
 let vrefp_mw = abs(p_vrefp_avg)*1e3
 let vrefn_mw = abs(p_vrefn_avg)*1e3

@@ -3,7 +3,7 @@ Design review of the plan
 
 The plan was reviewed twice before circuit work, by reading and hand calculation only. Each row gives the
 failing case, its severity, the fix taken into the plan, and the run that covers it. The status of each
-row today, with the run that shows it, is kept in the review table of docs/review.md.
+row today, with the run that shows it, is kept in the review status notes.
 
 First round
 -----------

@@ -1,15 +1,13 @@
 # Review status
 
-The plan's design review and its second round are recorded, case by case, in the design review of the plan
-(doc/design_review.rst). This table gives each finding's state today and the run that shows it. Runs are
-`signoff sim signoff/twinsar.toml BENCH --corner C` on the schematic with estimated wire loads, unless the
-row says otherwise.
+The plan's design review and its second round are recorded, case by case, in the design review of the plan. This table gives each finding's state today and the run that shows it. Figures are from the schematic with estimated wire loads, from `.ci/run` on a clean clone of commit
+29b230a unless the row names another run.
 
 | id | finding | shown by | status |
 |---|---|---|---|
-| R1 | samp must not follow the clock during the decisions | top bench: 16 correct words and `samp_glitches = 0` (row samp_in_decisions) | closed at tt: 16 correct words and no samp glitch (top bench); the other corners in CI's run |
-| R2 | plain TGs fail at ss_cold | sampler bench at every corner (thd_sampled); Ron(vin) sweep at ss_cold in the design notes | closed: sampler bench THD -83.6 dBc at tt (schematic), every corner in CI's run; Ron 182 to 197 ohm over 0.4 to 0.8 V at ss_cold |
-| R3 | no switch passes 0.6 V at ss_cold | top bench at every corner (function) | closed at tt (function_tt); ss_cold in CI's run |
+| R1 | samp must not follow the clock during the decisions | top bench: 16 correct words and `samp_glitches = 0` (row samp_in_decisions) | closed: 16 correct words and no samp glitch at tt, ss_cold and ff_hot (top bench in `.ci/run` on commit 29b230a) |
+| R2 | plain TGs fail at ss_cold | sampler bench at every corner (thd_sampled); Ron(vin) sweep at ss_cold in the design notes | closed: sampler bench THD -83.6, -76.9 and -81.7 dBc at tt, ss_cold and ff_hot (same run); Ron 182 to 197 ohm over 0.4 to 0.8 V at ss_cold |
+| R3 | no switch passes 0.6 V at ss_cold | top bench at every corner (function) | closed: 0 LSB at every corner (function, same run) |
 | R4 | clock gating in power-down | pd bench with CLK running (pd_current, `clk_int_mv`); wake bench | closed: 1.90 uA at ff_hot with CLK running, clk_int stays below 0.2 mV (pd bench) |
 | R5 | hold has one owner, break-before-make both ways | sampler bench: rows hold_after_switches, hold_before_switches, top_plate_first | closed: gaps 380 to 760 ps at the three corners, measured at the input switches' gates and the DAC's rail-switch gates (sampler bench) |
 | R6 | bias start-up against the power-down clamp | bias bench: settle from VDD final and from PD falling, every corner; pd bench at ff_hot | closed: 54.9 to 67.5 ns from both events (bias bench, every corner); power-down current as R4 |
