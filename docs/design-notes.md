@@ -112,3 +112,7 @@ figures are from the schematic with estimated wire loads.
   falls after the end of the run. It now counts the eighteenth, inside the averaging window, and prints
   words_in_window, held by the project's power_converting row. Found by reading the deck after the first full run
   had started.
+- **The power bench then stopped on 'words_in_window: no such variable'.** The check was written as
+  `(strobe18 < t_to)`, and ngspice's control language reads `<` as an input redirection, so the `let` failed.
+  It is `lt` now. Run: the power bench at tt in `.ci/run` on a clean clone of commit 29b230a (its measures
+  before the failure read 0.113 mW from VDD, 0.007 mW from VREFP and 0.003 mW into VREFN).
