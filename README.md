@@ -49,7 +49,7 @@ rows and parts not built yet stand in signoff/pending.
 | comp_delay | at most 6 ns | 0.45 | 0.90 | 0.32 | met |
 | comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.16 | | | met |
 | wake_error | at most 2 LSB | 0 | 0 | 0 | met |
-| power, at tt | at most 0.9 mW | POWER_MW | | | POWER_STATE |
+| power, at tt | at most 0.9 mW | 0.123 | | | met (VDD 0.113, VREFP 0.007, VREFN 0.003 mW) |
 | pd_current, at ff_hot | at most 10 uA | | | 1.90 | met |
 | function_tt and function | at most 2 LSB | 0 | 0 | 0 | met, 16 words each |
 | bias_startup | at most 500 ns | 60.4 | 67.5 | 54.9 | met |
