@@ -31,17 +31,17 @@ xc3 top bottom cap_cmim w=1.2u l=1.2u
 
 * DRIVER
 xmpmoveb moveb move vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; one gate load on the bridge
-xmnmoveb moveb move vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmnmoveb moveb move vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the PMOS for a mid-rail trip
 xmpmovei movei moveb vdd vdd sg13_lv_pmos w={max(0.6u,wn+wp)} l=0.13u ng=1 as={0.34u*max(0.6u,wn+wp)} ad={0.34u*max(0.6u,wn+wp)} ps={2*(max(0.6u,wn+wp)+0.34u)} pd={2*(max(0.6u,wn+wp)+0.34u)} ; the upper half's gates, edge about 50 ps
-xmnmovei movei moveb vss vss sg13_lv_nmos w={max(0.3u,(wn+wp)/2)} l=0.13u ng=1 as={0.34u*max(0.3u,(wn+wp)/2)} ad={0.34u*max(0.3u,(wn+wp)/2)} ps={2*(max(0.3u,(wn+wp)/2)+0.34u)} pd={2*(max(0.3u,(wn+wp)/2)+0.34u)}
+xmnmovei movei moveb vss vss sg13_lv_nmos w={max(0.3u,(wn+wp)/2)} l=0.13u ng=1 as={0.34u*max(0.3u,(wn+wp)/2)} ad={0.34u*max(0.3u,(wn+wp)/2)} ps={2*(max(0.3u,(wn+wp)/2)+0.34u)} pd={2*(max(0.3u,(wn+wp)/2)+0.34u)} ; half the PMOS, equal edges
 xmpmovel movel movei vdd vdd sg13_lv_pmos w={max(0.6u,wn+wp)} l=0.13u ng=1 as={0.34u*max(0.6u,wn+wp)} ad={0.34u*max(0.6u,wn+wp)} ps={2*(max(0.6u,wn+wp)+0.34u)} pd={2*(max(0.6u,wn+wp)+0.34u)} ; the lower half's gates, one stage behind
-xmnmovel movel movei vss vss sg13_lv_nmos w={max(0.3u,(wn+wp)/2)} l=0.13u ng=1 as={0.34u*max(0.3u,(wn+wp)/2)} ad={0.34u*max(0.3u,(wn+wp)/2)} ps={2*(max(0.3u,(wn+wp)/2)+0.34u)} pd={2*(max(0.3u,(wn+wp)/2)+0.34u)}
+xmnmovel movel movei vss vss sg13_lv_nmos w={max(0.3u,(wn+wp)/2)} l=0.13u ng=1 as={0.34u*max(0.3u,(wn+wp)/2)} ad={0.34u*max(0.3u,(wn+wp)/2)} ps={2*(max(0.3u,(wn+wp)/2)+0.34u)} pd={2*(max(0.3u,(wn+wp)/2)+0.34u)} ; half the PMOS, equal edges
 
 * REFERENCE SWITCHES
-xmnlower lower movel lowern vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xmplower lower movel lowerp vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xmpupper upper movei upperp vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
-xmnupper upper movei uppern vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xmnlower lower movel lowern vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; to VREFN: wn from the caller, 3/64 um a half-unit
+xmplower lower movel lowerp vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; to VREFP: wp from the caller, 1/32 um a half-unit
+xmpupper upper movei upperp vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={0.34u*wp} ad={0.34u*wp} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)} ; to VREFP, as xmplower
+xmnupper upper movei uppern vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)} ; to VREFN, as xmnlower
 .ends cdac_pair
 
 .subckt cdac topp topn
@@ -147,13 +147,13 @@ cwiretopn topn vss 50f ; wire estimate, top plate across 512 units
 
 * HOLD BUFFERS
 xmphold1 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; one gate load on the sampler's hold
-xmnhold1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmnhold1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; half the PMOS
 xmpholdn holdn holdb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=3.4p ad=3.0p ps=22.7u pd=17.5u ; 120 um of NMOS rail gates, 0.15 pF in about 60 ps
-xmnholdn holdn holdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=1.5p ps=18.7u pd=8.8u
+xmnholdn holdn holdb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.7p ad=1.5p ps=18.7u pd=8.8u ; half the PMOS
 xmpholds holds holdb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; predriver of the PMOS rail gates
-xmnholds holds holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmnholds holds holdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; half the PMOS
 xmpholdp holdp holds vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6 as=5.1p ad=4.6p ps=32.7u pd=26.3u ; 200 um of PMOS rail gates, 0.25 pF in about 70 ps
-xmnholdp holdp holds vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.7p ad=2.3p ps=17.5u pd=13.1u
+xmnholdp holdp holds vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.7p ad=2.3p ps=17.5u pd=13.1u ; half the PMOS
 
 * REFERENCE RAILS
 * The terminating pair sits on the rails, so bplX8 and bphX8 are the VREFN and VREFP rails of side X. They
@@ -162,7 +162,7 @@ xmnholdp holdp holds vss vss sg13_lv_nmos w=12u l=0.13u ng=3 as=2.7p ad=2.3p ps=
 xmnrailp bplp8 holdn vrefn vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.2p ad=11.4p ps=71.4u pd=64.6u ; 50 ohm at VREFN and ss_cold (3 kohm um)
 xmprailp bphp8 holdp vrefp vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=19.8p ad=19.0p ps=117u pd=108u ; 64 ohm at VREFP and ss_cold (6.4 kohm um)
 xmnrailn bpln8 holdn vrefn vss sg13_lv_nmos w=60u l=0.13u ng=12 as=12.2p ad=11.4p ps=71.4u pd=64.6u ; as the P side
-xmprailn bphn8 holdp vrefp vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=19.8p ad=19.0p ps=117u pd=108u
+xmprailn bphn8 holdp vrefp vdd sg13_lv_pmos w=100u l=0.13u ng=20 as=19.8p ad=19.0p ps=117u pd=108u ; as the P side
 cwirerailp bplp8 vss 30f ; wire estimate, rail along the P side's switches
 cwirerailp2 bphp8 vss 30f ; wire estimate
 cwirerailn bpln8 vss 30f ; wire estimate, rail along the N side's switches

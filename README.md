@@ -79,7 +79,7 @@ The whole staircase run at tt, as words against their sampled inputs (docs/top_s
 
 ![staircase](docs/top_staircase_tt.png)
 
-CI time: that `.ci/run` took 2164 s on 8 cores, over the 30 minutes planned, because each whole-circuit bench
+CI time: that `.ci/run` took 2164 s on 8 cores (2068 s on a clean clone of commit 9e4a53a, whose verdict was SIGNOFF OPEN), over the 30 minutes planned, because each whole-circuit bench
 takes 20 to 26 CPU minutes; signoff/pending keeps the miss.
 
 ## Running it
