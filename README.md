@@ -74,10 +74,10 @@ Budget items of the SNDR row measured so far, referred to the input (the model t
 | kT/C | 0.091 mV rms | 1.2 pF a side at 85 C, computed |
 | top-plate attenuation a | 0.856 to 0.895 | sampler bench gain_a; the parasitic misses its 0.15 pF budget |
 
-The whole staircase run at tt, as words against their sampled inputs (docs/top_staircase_tt.png, drawn by
+The whole staircase run at tt, as words against their sampled inputs (doc/top_staircase_tt.png, drawn by
 `python3 -m twinsar.plot_top` from the words.txt of that run):
 
-![staircase](docs/top_staircase_tt.png)
+![staircase](doc/top_staircase_tt.png)
 
 CI time: that `.ci/run` took 2164 s on 8 cores (2068 s on a clean clone of commit 9e4a53a, whose verdict was SIGNOFF OPEN), over the 30 minutes planned, because each whole-circuit bench
 takes 20 to 26 CPU minutes; signoff/pending keeps the miss.
@@ -105,5 +105,5 @@ with vlnggen, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` as ins
 | benches/ | ngspice decks, one a row, their includes and post scripts |
 | twinsar/ | Python measurement code: FFT metrics, word decoding |
 | signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| doc/, docs/ | design review, review status, design notes |
+| doc/ | design review record, review status, design notes, plots |
 | tests/ | pytest cases; tests/cases holds the inputs the project wrote |
