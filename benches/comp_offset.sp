@@ -1,8 +1,11 @@
-comparator input-referred offset by bisection, one mismatch sample
+comparator input-referred offset by bisection at the highest top-plate CM, one mismatch sample
 
 * Each step is one short decision from a fresh operating point (latch in reset, preamp settled,
 * bias loop running); the run keeps its mismatch draw across alterparam and reset.
-.param cm_in=0.79 vdiff=0
+.include spice/bias.spice
+
+* the hold switch's charge lifts the plates by about 8 mV, to 0.90 V
+.param cm_in=0.896 vdiff=0
 
 * SUPPLY AND BIAS
 vsupply vdd_source 0 {vdd}
@@ -10,18 +13,23 @@ rsupply vdd_source vdd 1
 vpd pd 0 0
 xbias pd vbn vdd 0 bias
 
-* HELD INPUT SOURCE
-* 1.2 pF top plates, released 1 ns before the clock edge so that kickback acts on a held node
+* HOLD SWITCHES
+* 1.2 pF top plates, released 1 ns before the clock edge so that kickback acts on a held node;
+* open is high, through two inverters to the PMOS switch gates
 vinp_source inp_source 0 {cm_in+vdiff/2}
 vinn_source inn_source 0 {cm_in-vdiff/2}
 rinp_source inp_source inp_drive 50
 rinn_source inn_source inn_drive 50
-vhold hold 0 pwl(0 1 0.5n 1 0.6n 0)
-.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e13
-sinp inp_drive inp hold 0 hold_switch
-sinn inn_drive inn hold 0 hold_switch
-ctop_p inp 0 1.2p
-ctop_n inn 0 1.2p
+vopen open_source 0 pwl(0 0 0.5n 0 0.7n {vdd})
+ropen open_source open 50
+xmp_open1 openb open vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; logic inverter
+xmn_open1 openb open 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmp_open2 gate openb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.84p ad=1.84p ps=8.92u pd=8.92u ; drives 2 x 30 fF of switch gate
+xmn_open2 gate openb 0 0 sg13_lv_nmos w=4u l=0.13u ng=2 as=0.92p ad=0.92p ps=4.92u pd=4.92u
+xmp_holdp inp_drive gate inp vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.4p ad=3.8p ps=24.4u pd=20.8u ; 330 ohm at ss_cold: 0.5 ns on 1.2 pF
+xmp_holdn inn_drive gate inn vdd sg13_lv_pmos w=20u l=0.13u ng=4 as=4.4p ad=3.8p ps=24.4u pd=20.8u
+xctop_p inp 0 cap_cmim w=28u l=28u ; 1.2 pF top plate
+xctop_n inn 0 cap_cmim w=28u l=28u
 
 * CLOCK AND COMPARATOR
 vclk clk_source 0 pwl(0 0 1.5n 0 1.7n {vdd})
@@ -31,7 +39,7 @@ cload_p outp 0 10f
 cload_n outn 0 10f
 
 .options method=gear reltol=1e-4
-.save v(outp) v(outn) v(vbn)
+.save v(outp) v(outn) v(vbn) v(inp) v(inn)
 .tran 5p 5n
 
 .control
@@ -53,6 +61,9 @@ repeat 10
   end
 end
 let offset_mv = ($low + $high) / 2 * 1e3
-print offset_mv
+let cm_held = (v(inp) + v(inn)) / 2
+meas tran cm_edge find cm_held at=1.6n
+let top_plate_cm_v = cm_edge
+print offset_mv top_plate_cm_v
 .endc
 .end
