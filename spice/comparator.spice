@@ -3,16 +3,25 @@
 * PREAMPLIFIER
 * 25 uA tail at tt, PTAT from the bias cell; gain 5.3 at every corner, I*R 0.24 V at ss_cold
 xmn_tail tail vbn vss vss sg13_lv_nmos w=28.8u l=0.3u ng=8 as=6.55p ad=5.47p ps=39.6u pd=31.8u ; 6 bias units, 8.5x the branch current at its higher Vds; weak inversion for a low Vdsat
-xmn_inp pre_n inp tail vss sg13_lv_nmos w=12u l=0.7u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u ; W*L 8.4 um2 for offset, gm/Id about 25 at ss_cold
-xmn_inn pre_p inn tail vss sg13_lv_nmos w=12u l=0.7u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u ; matched to xmn_inp
-xr_loadn vdd pre_n vss rppd w=1u l=114u b=0 ; 29.6 kohm, gain 5.3 with the pair's 80 kohm ro
-xr_loadp vdd pre_p vss rppd w=1u l=114u b=0 ; matched to xr_loadn
+* input pair drawn as one row D AA BBBB AA D of 3 um fingers, common centroid, drains on inner strips only
+xmn_inp pre_n inp tail vss sg13_lv_nmos w=12u l=0.7u ng=4 as=2.28p ad=2.28p ps=13.5u pd=13.5u ; W*L 8.4 um2 for offset, gm/Id about 25 at ss_cold
+xmn_inn pre_p inn tail vss sg13_lv_nmos w=12u l=0.7u ng=4 as=2.28p ad=2.28p ps=13.5u pd=13.5u ; matched to xmn_inp
+xmn_dummy tail vss tail vss sg13_lv_nmos w=6u l=0.7u ng=2 as=2.04p ad=2.04p ps=8.2u pd=8.2u ; end fingers of the pair row, shorted
+* loads drawn as four series segments each, interdigitated B A A B A B B A; 35 ohm of head resistance a segment
+xr_loadn1 vdd loadn1 vss rppd w=1u l=28.3u b=0 ; 4 x 7.4 kohm, 29.6 kohm in all: gain 5.3 with the pair's 80 kohm ro
+xr_loadn2 loadn1 loadn2 vss rppd w=1u l=28.3u b=0
+xr_loadn3 loadn2 loadn3 vss rppd w=1u l=28.3u b=0
+xr_loadn4 loadn3 pre_n vss rppd w=1u l=28.3u b=0
+xr_loadp1 vdd loadp1 vss rppd w=1u l=28.3u b=0 ; matched to xr_loadn
+xr_loadp2 loadp1 loadp2 vss rppd w=1u l=28.3u b=0
+xr_loadp3 loadp2 loadp3 vss rppd w=1u l=28.3u b=0
+xr_loadp4 loadp3 pre_p vss rppd w=1u l=28.3u b=0
 xc_limn pre_n vss cap_cmim w=3.6u l=3.6u ; 20 fF, sets the noise bandwidth
 xc_limp pre_p vss cap_cmim w=3.6u l=3.6u ; matched to xc_limn
 
 * STRONGARM LATCH
 * clk low resets the four nodes to VDD; set_p falls first when inp > inn
-xmn_clk ltail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; slow enough to integrate the input before regeneration
+xmn_clk ltail clk vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; two fingers about the axis; slow enough to integrate the input before regeneration
 xmn_latp dp pre_p ltail vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; W*L 1 um2, its offset divided by the preamp gain
 xmn_latn dn pre_n ltail vss sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; matched to xmn_latp
 xmn_crossp set_p set_n dp vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; regeneration
@@ -46,7 +55,4 @@ xmp_fbn outn outp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.
 xmn_setn outn sb_n midn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmn_fbn midn outp vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* WIRE LOAD
-cwire_inp inp vss 2f ; estimate: input pair gates to the top-plate pins
-cwire_inn inn vss 2f
 .ends
