@@ -123,7 +123,7 @@ label("vss", 1, 0.0, 0.3)
 
 # TAIL
 # source strips run down across the gate bar into the substrate rail
-tail = Mos("nmos", 3.6, 0.3, 8, 0.0, 1.6)
+tail = Mos("nmos", 3.6, 0.3, 8, 0.0, 1.6)  # xmn_tail
 y_vbn = tail.gate_bar(range(8), "bottom", [-3.3, 3.3])
 for k in range(0, 9, 2):
     vwire("Metal1", tail.strip(k), 0.3, tail.y0, 0.16)
@@ -135,7 +135,7 @@ label("vbn", 1, -X_EDGE + 0.2, y_vbn)
 
 # INPUT PAIR
 # fingers D A A B B B B A A D (A = inp, B = inn, D = dummy): common centroid, drains on inner strips
-pair = Mos("nmos", 3.0, 0.7, 10, 0.0, 7.0)
+pair = Mos("nmos", 3.0, 0.7, 10, 0.0, 7.0)  # xmn_inp, xmn_inn, xmn_dummy
 for k in (0, 1, 3, 5, 7, 9, 10):
     via(pair.strip(k), 7.5, 1, 2)
 hwire("Metal2", pair.strip(0), pair.strip(10), 7.5)
@@ -167,7 +167,7 @@ Y_RES, RES_LENGTH, RES_PITCH = 12.4, 28.3, 1.4
 y_res_top = Y_RES + RES_LENGTH
 x_res = [RES_PITCH * (i - 3.5) for i in range(8)]
 for x in x_res:
-    pcell("rppd", {"model": "res_rppd", "w": "1u", "l": um(RES_LENGTH), "b": "0"}, x - 0.5, Y_RES)
+    pcell("rppd", {"model": "res_rppd", "w": "1u", "l": um(RES_LENGTH), "b": "0"}, x - 0.5, Y_RES)  # xr_load*
 rect("SalBlock", x_res[0] - 0.7, Y_RES, x_res[7] + 0.7, y_res_top)
 rect("pSD", x_res[0] - 0.68, Y_RES - 0.61, x_res[7] + 0.68, y_res_top + 0.61)
 rect("EXTBlock", x_res[0] - 0.7, Y_RES - 0.61, x_res[7] + 0.7, y_res_top + 0.61)
@@ -200,7 +200,7 @@ for s, side in SIDES:
 Y_MIM = 25.0
 for s, side in SIDES:
     x_mim = 1.0 if s > 0 else -4.6
-    pcell("cmim", {"model": "cap_cmim", "w": "3.6u", "l": "3.6u"}, x_mim, Y_MIM)
+    pcell("cmim", {"model": "cap_cmim", "w": "3.6u", "l": "3.6u"}, x_mim, Y_MIM)  # xc_limp, xc_limn
     x_plate = x_mim + 0.54 if s < 0 else x_mim + 3.06
     rect("TopMetal1", s * X_PRE, Y_MIM + 0.75, x_plate, Y_MIM + 2.85)
     pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
@@ -220,7 +220,7 @@ for s, side in SIDES:
 
 # STRONGARM CLOCK DEVICE
 # outer strips are vss, the centre strip is the latch tail
-clock = Mos("nmos", 1.0, 0.13, 2, 0.0, 46.2)
+clock = Mos("nmos", 1.0, 0.13, 2, 0.0, 46.2)  # xmn_clk
 y_clk = clock.gate_bar((0, 1), "bottom", [-1.0, 1.0])
 for k in (0, 2):
     vwire("Metal1", clock.strip(k), 44.5, clock.y0, 0.16)
@@ -231,7 +231,7 @@ for s, _ in SIDES:
 
 # STRONGARM INPUT PAIR
 # fingers A A B B about the axis (A = pre_p gate, dp drain; B = pre_n gate, dn drain)
-latch = Mos("nmos", 2.0, 0.25, 4, 0.0, 48.5)
+latch = Mos("nmos", 2.0, 0.25, 4, 0.0, 48.5)  # xmn_latp, xmn_latn
 for k in (0, 2, 4):
     via(latch.strip(k), 48.9, 1, 2)
 hwire("Metal2", latch.strip(0), latch.strip(4), 48.9)
@@ -241,7 +241,7 @@ vwire("Metal2", 0.0, 46.7, 48.9)
 Y_CROSS_N = 51.2
 Y_SET = {"n": 54.4, "p": 55.0}  # set_n and set_p lines between the NMOS and PMOS rows
 Y_PMOS = 56.4
-cross_pmos = Mos("pmos", 2.0, 0.13, 2, 0.0, Y_PMOS)
+cross_pmos = Mos("pmos", 2.0, 0.13, 2, 0.0, Y_PMOS)  # xmp_crossp, xmp_crossn
 cross_pmos.gate_bar((0,), "bottom", [-0.3], x_to=-0.15)
 cross_pmos.gate_bar((1,), "bottom", [0.3], x_from=0.15)
 vwire("Metal1", cross_pmos.strip(1), cross_pmos.y1, Y_VDD_RAIL, 0.16)
@@ -255,7 +255,7 @@ for s, side in SIDES:
     via(s * X_PRE, Y_PRE_GATE, 2, 3)
     # cross NMOS: drain set_x outside, source d_x over the latch pair's drain strip
     x_drain_latch = latch.strip(1 if s < 0 else 3)
-    cross = Mos("nmos", 2.0, 0.13, 1, s * 0.885, Y_CROSS_N)
+    cross = Mos("nmos", 2.0, 0.13, 1, s * 0.885, Y_CROSS_N)  # xmn_crossp, xmn_crossn
     vwire("Metal1", x_drain_latch, latch.y1, Y_CROSS_N, 0.16)
     cross.gate_bar((0,), "top", [s * 0.55])
     x_set = s * 1.14
@@ -269,7 +269,7 @@ for s, side in SIDES:
     hwire("Metal2", -s * 0.425, x_set, Y_SET[side])
     via(x_set, Y_SET[side], 1, 3)
     # resets: strips d_x, vdd, set_x from the outside in; gates on the clock strap
-    reset = Mos("pmos", 1.0, 0.13, 2, s * 2.34, Y_PMOS)
+    reset = Mos("pmos", 1.0, 0.13, 2, s * 2.34, Y_PMOS)  # xmp_rstd*, xmp_rst*
     reset.gate_bar((0, 1), "bottom", [s * 2.34])
     hwire("Metal1", s * 2.34, s * X_CLK, Y_PMOS - 0.55, 0.31)
     via(s * X_CLK, Y_PMOS - 0.55, 1, 3)
@@ -306,8 +306,8 @@ for s, side in SIDES:
     x_input = s * 0.84
     for x_near, width_n in ((0.6, 0.5), (2.0, 1.0)):
         x_centre = s * (x_near + 0.405)
-        pmos = Mos("pmos", 1.0, 0.13, 1, x_centre, Y_LOGIC_P)
-        nmos = Mos("nmos", width_n, 0.13, 1, x_centre, Y_LOGIC_N)
+        pmos = Mos("pmos", 1.0, 0.13, 1, x_centre, Y_LOGIC_P)  # xmp_buf*1, xmp_buf*2
+        nmos = Mos("nmos", width_n, 0.13, 1, x_centre, Y_LOGIC_N)  # xmn_buf*1, xmn_buf*2
         x_gate, x_out = pmos.gate(0), s * (x_near + 0.66)
         x_supply = s * (x_near + 0.15)
         vwire("GatPoly", x_gate, pmos.y1, nmos.y0, 0.13)
@@ -329,8 +329,8 @@ for s, side in SIDES:
     via(x_input, Y_INPUT, 1, 3)
     # NAND: PMOS strips vdd, out, vdd; NMOS strips out, mid, vss; gates sb_x then the other output
     x_nand = s * (3.4 + 0.66)
-    pmos = Mos("pmos", 1.0, 0.13, 2, x_nand, Y_LOGIC_P)
-    nmos = Mos("nmos", 1.0, 0.13, 2, x_nand, Y_LOGIC_N)
+    pmos = Mos("pmos", 1.0, 0.13, 2, x_nand, Y_LOGIC_P)  # xmp_set*, xmp_fb*
+    nmos = Mos("nmos", 1.0, 0.13, 2, x_nand, Y_LOGIC_N)  # xmn_set*, xmn_fb* in series
     for k in (0, 1):
         vwire("GatPoly", pmos.gate(k), pmos.y1, nmos.y0, 0.13)
     x_sb, x_feedback = (pmos.gate(0), pmos.gate(1)) if s > 0 else (pmos.gate(1), pmos.gate(0))
