@@ -136,11 +136,14 @@ label("vbn", 1, -X_EDGE + 0.2, y_vbn)
 # INPUT PAIR
 # fingers D A A B B B B A A D (A = inp, B = inn, D = dummy): common centroid, drains on inner strips
 pair = Mos("nmos", 3.0, 0.7, 10, 0.0, 7.0)  # xmn_inp, xmn_inn, xmn_dummy
+# tail bar midway between the two drain bars, so that pre_p and pre_n couple equally to it
 for k in (0, 1, 3, 5, 7, 9, 10):
-    via(pair.strip(k), 7.5, 1, 2)
-hwire("Metal2", pair.strip(0), pair.strip(10), 7.5)
-vwire("Metal2", 0.0, 4.7, 7.5)
-y_drain = {"p": 8.5, "n": 9.5}  # pre_p from the B drains, pre_n from the A drains
+    via(pair.strip(k), 8.5, 1, 2)
+hwire("Metal2", pair.strip(0), pair.strip(10), 8.5)
+for y in (4.7, 8.5):
+    via(0.0, y, 2, 3)
+vwire("Metal3", 0.0, 4.7, 8.5)
+y_drain = {"p": 7.5, "n": 9.5}  # pre_p from the B drains, pre_n from the A drains
 for k in (4, 6):
     via(pair.strip(k), y_drain["p"], 1, 2)
 for k in (2, 8):
@@ -215,7 +218,7 @@ for s, _ in SIDES:
 Y_PRE_GATE = 47.95
 Y_VDD_RAIL = 59.8
 for s, side in SIDES:
-    vwire("Metal3", s * X_PRE, y_drain[side], Y_PRE_GATE)
+    vwire("Metal3", s * X_PRE, y_drain["p"], Y_PRE_GATE)  # equal lengths
     vwire("Metal3", s * X_VDD, y_vdd_res, Y_VDD_RAIL, 0.4)
 
 # STRONGARM CLOCK DEVICE
@@ -298,8 +301,8 @@ label("vdd", 2, 5.5, Y_VDD_RAIL)
 # OUTPUT BUFFERS AND SR LATCH
 # per side from the axis out: inverter, inverter, NAND; PMOS below the gap, NMOS above
 Y_LOGIC_P, Y_LOGIC_N = 61.0, 64.4
-Y_INPUT, Y_FEEDBACK = 63.8, 62.6
-Y_CROSS_OUT = {"p": 62.6, "n": 63.2}  # outp and outn lines to the other side's NAND
+Y_INPUT = 62.9
+Y_CROSS_OUT = {"p": 62.33, "n": 63.47}  # outp and outn lines, either side of the input row
 rect("pSD", -4.9, Y_LOGIC_P - 0.3, 4.9, Y_LOGIC_P + 1.3)
 for s, side in SIDES:
     other = "n" if side == "p" else "p"
@@ -339,9 +342,9 @@ for s, side in SIDES:
          max(x_pad, x_sb) + 0.15 * (s < 0), Y_INPUT + 0.15)
     poly_contact(x_pad, Y_INPUT)
     x_pad = s * (3.4 + 1.07)
-    rect("GatPoly", min(x_pad, x_feedback) - 0.15 * (s < 0), Y_FEEDBACK - 0.15,
-         max(x_pad, x_feedback) + 0.15 * (s > 0), Y_FEEDBACK + 0.15)
-    poly_contact(x_pad, Y_FEEDBACK)
+    rect("GatPoly", min(x_pad, x_feedback) - 0.15 * (s < 0), Y_INPUT - 0.15,
+         max(x_pad, x_feedback) + 0.15 * (s > 0), Y_INPUT + 0.15)
+    poly_contact(x_pad, Y_INPUT)
     for x in (s * 3.55, s * 4.57):
         vwire("Metal1", x, Y_VDD_RAIL, pmos.y0, 0.16)
     vwire("Metal1", s * 4.57, nmos.y1, 66.3, 0.16)
@@ -357,7 +360,6 @@ for s, side in SIDES:
     via(x_out_p, y_line, 2, 3)
     hwire("Metal2", x_out_p, -x_pad, y_line)
     via(-x_pad, y_line, 1, 2)
-    if y_line != Y_FEEDBACK:
-        vwire("Metal1", -x_pad, Y_FEEDBACK, y_line, 0.31)
+    vwire("Metal1", -x_pad, Y_INPUT, y_line, 0.31)
 
 layout.write(sys.argv[1])
