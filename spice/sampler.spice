@@ -16,7 +16,6 @@ xmninput vin gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xmnground bottom enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bottom to 0 V in hold
 xmncascode gate vdd discharge vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the discharge device below VDD
 xmndischarge discharge enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate line from 1.9 V to below 0.4 V in about 0.3 ns
-cwiregate gate vss 10f ; wire estimate, gate line along 18 switches
 
 * INPUT SWITCHES
 * 3/64 um a half-unit: 1.6 kohm um at Vgs 0.95 V, ss_cold, is 70 ohm for 1.2 pF; the PMOS takes over near 0.8 V
@@ -124,7 +123,6 @@ xmpdisable1 disablerawb disableraw vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6
 xmndisable1 disablerawb disableraw vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdisable2 enb disablerawb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; input-switch PMOS gates, 130 fF
 xmndisable2 enb disablerawb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwireenb enb vss 10f ; wire estimate
 
 * HOLD
 * hold waits for enb and a delay that covers the gate line's discharge.
