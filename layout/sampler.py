@@ -21,14 +21,11 @@ GAP = 0.6              # gate column to the next device
 PORT_NETS = {"vinp", "vinn", "topp", "topn", "vrefp", "samp", "hold", "vdd", "vss"}
 
 # CHANNEL TRACKS, from the NMOS row up
-# Side nets and the control logic's own nets never share an x range, so they share rows.
-GLOBAL_TRACKS = ["vss", "enb", "en", "gtop", "vrefp", "vdd"]
-SIDE_TRACKS = ["gate", "vin", "pgate", "bottom", "discharge", "boot"]
-LOGIC_TRACKS = ["samp", "sampb", "track", "delay1", "delay2", "delay3", "sampdelayedb",
-                "holddelay1", "holddelay2", "holddelay3", "holddelayed", "request_x", "request",
-                "requestb", "enable_x", "enableraw", "enablerawb", "disable_x", "disableraw",
-                "disablerawb", "switchon", "switchdelay1", "switchondelayed", "hold_x", "holdraw",
-                "holdrawb", "hold"]
+# The side's nets have fixed rows, each next to the devices that use it most. The control logic's
+# nets fill the remaining rows, sharing one where their spans do not overlap.
+SIDE_TRACKS = ["gate", "vss", "vin", "bottom", "discharge", "pgate", "boot", "en", "gtop", "vrefp", "vdd", "enb"]
+GLOBAL_NETS = {"vss", "en", "gtop", "vrefp", "vdd", "enb"}
+TRACKS = 12
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -118,31 +115,47 @@ class Channel:
     def __init__(self, y0):
         self.y0 = y0
         self.drops = {}
+        self.index = {}
+
+    def drop(self, net, x, y=None, metal=None):
+        self.drops.setdefault(net, []).append((x, y, metal))
+
+    def span(self, net):
+        xs = [x for x, _, _ in self.drops[net]]
+        return min(xs), max(xs)
+
+    def assign(self):
+        rows = {k: [] for k in range(TRACKS)}
+        logic = []
+        for net in self.drops:
+            role = net[:-2] if net.endswith(("_p", "_n")) else {"vinp": "vin", "vinn": "vin"}.get(net, net)
+            if role in SIDE_TRACKS:
+                self.index[net] = SIDE_TRACKS.index(role)
+                rows[self.index[net]].append(self.span(net))
+            else:
+                logic.append(net)
+        free = [k for k in range(TRACKS) if k >= len(SIDE_TRACKS) or SIDE_TRACKS[k] not in GLOBAL_NETS]
+        for net in sorted(logic, key=self.span):
+            left, right = self.span(net)
+            k = next(k for k in free if all(right + 0.6 < a or left - 0.6 > b for a, b in rows[k]))
+            self.index[net] = k
+            rows[k].append((left, right))
 
     def track_y(self, net):
-        role = net.rsplit("_", 1)[0] if net.endswith(("_p", "_n")) else net
-        role = {"vinp": "vin", "vinn": "vin"}.get(role, role)
-        if role in GLOBAL_TRACKS:
-            index = GLOBAL_TRACKS.index(role)
-        elif role in SIDE_TRACKS:
-            index = len(GLOBAL_TRACKS) + SIDE_TRACKS.index(role)
-        else:
-            index = len(GLOBAL_TRACKS) + LOGIC_TRACKS.index(role)
-        return self.y0 + index * TRACK_PITCH
+        return self.y0 + self.index[net] * TRACK_PITCH
 
     def top(self):
-        return self.y0 + (len(GLOBAL_TRACKS) + max(len(SIDE_TRACKS), len(LOGIC_TRACKS)) - 1) * TRACK_PITCH
-
-    def drop(self, net, x, y, metal):
-        ty = self.track_y(net)
-        box(metal, x - 0.1, y, x + 0.1, ty)
-        via("Metal2" if metal == "Metal2" else "Metal3", "Metal3" if metal == "Metal2" else "Metal4", x, ty)
-        self.drops.setdefault(net, []).append(x)
+        return self.y0 + (TRACKS - 1) * TRACK_PITCH
 
     def draw(self):
-        for net, xs in self.drops.items():
+        for net, drops in self.drops.items():
             ty = self.track_y(net)
-            box("Metal3", min(xs) - 0.145, ty - 0.1, max(xs) + 0.145, ty + 0.1)
+            for x, y, metal in drops:
+                if metal:
+                    box(metal, x - 0.1, y, x + 0.1, ty)
+                    via("Metal2" if metal == "Metal2" else "Metal3", "Metal3" if metal == "Metal2" else "Metal4", x, ty)
+            left, right = self.span(net)
+            box("Metal3", left - 0.145, ty - 0.1, right + 0.145, ty + 0.1)
 
 
 YN = 0.0                      # NMOS row: active tops
@@ -224,8 +237,12 @@ NTAP_BOTTOM = YP + PMOS_HEIGHT + 0.6
 EDGE = NTAP_BOTTOM + 1.0 + 0.9   # top edge: bottom-plate pins and the top-plate bus
 
 # CONTROL LOGIC ON THE AXIS
-logic_n = [name for name, d in LOGIC.items() if d["model"].endswith("nmos")]
-logic_p = [name for name, d in LOGIC.items() if d["model"].endswith("pmos")]
+# stages in signal order, with the top-plate gate driver on the axis, equally far from both switches
+LOGIC_ORDER = ["switchon", "switchdelay", "hold_", "hold1", "hold2", "holddelay", "samp", "track", "gtop",
+               "delay", "request", "enable", "disable"]
+logic_n = [name for group in LOGIC_ORDER for name in LOGIC if name.startswith("mn" + group)]
+logic_p = [name for group in LOGIC_ORDER for name in LOGIC if name.startswith("mp" + group)]
+assert sorted(logic_n + logic_p) == sorted(LOGIC)
 width = max(sum(footprint(LOGIC[name]) for name in logic_n) + 1.0, sum(footprint(LOGIC[name]) for name in logic_p))
 u = -width / 2 + 1.0
 channel.drop("vss", u - 0.5, PTAP_TOP - 0.4, "Metal2")
@@ -276,35 +293,38 @@ def draw_side(side, sign):
     # the deck adds buried layer under wide wells: one rectangle with the tap's avoids a jog
     box("nBuLay", sign * (start - 0.24), YP - 0.24, sign * (up - GAP - 0.7), max(YP + 1.24, well_top - 1.0))
 
-    # BOOTSTRAP CAPACITOR: bottom plate (Metal5) and top plate (TopMetal1) tabs
+    # BOOTSTRAP CAPACITOR: its plates reach the channel beyond the last devices
     end = max(un, up)
+    channel.drop("bottom_" + side, sign * (end + 1.0))
+    channel.drop("boot_" + side, sign * (end + 3.5))
+    return rail, end
+
+
+def draw_capacitor(side, sign, end):
     x1, x2 = end + 1.0, end + 3.5
     cx = x2 + 3.0
-    middle = (channel.y0 + channel.top()) / 2
-    cy = middle - 11.5
+    cy = (channel.y0 + channel.top()) / 2 - 11.5
     ybottom = channel.track_y("bottom_" + side)
     yboot = channel.track_y("boot_" + side)
-    channel.drops.setdefault("bottom_" + side, []).append(sign * x1)
-    channel.drops.setdefault("boot_" + side, []).append(sign * x2)
     via("Metal3", "Metal5", sign * x1, ybottom)
     box("Metal4", sign * (x1 - 0.145), ybottom - 0.3, sign * (x1 + 0.145), ybottom + 0.3)
     box("Metal5", sign * (x1 - 0.3), ybottom + 0.15, sign * (x1 + 0.3), ybottom - 3.3)
     box("Metal5", sign * (x1 - 0.3), ybottom - 3.3, sign * (cx + 1.0), ybottom - 2.7)
     via("Metal3", "TopMetal1", sign * x2, yboot, 2, 2)
     box("TopMetal1", sign * (x2 - 1.05), yboot - 1.05, sign * (cx + 2.0), yboot + 1.05)
-    place(pcell("cmim", model="cap_cmim", w=devices_cap["w"], l=devices_cap["l"]), sign * cx, cy, mirror=sign < 0)
-    return rail
+    place(pcell("cmim", model="cap_cmim", w="23u", l="23u"), sign * cx, cy, mirror=sign < 0)
 
 
-devices_cap = {"w": "23u", "l": "23u"}
-rail = draw_side("p", -1)
+rail, end = draw_side("p", -1)
 draw_side("n", 1)
+channel.assign()
+draw_capacitor("p", -1, end)
+draw_capacitor("n", 1, end)
 
 # RAILS AND WELL
-left = -rail
 place(pcell("ntap1", w="%gu" % round(2 * rail, 3), l="1u"), -rail, NTAP_BOTTOM)
 box("NWell", -rail - 0.24, YP - 0.31, rail + 0.24, NTAP_BOTTOM + 1.24)
-nmos_span = max(abs(x) for x in sum(channel.drops.values(), [])) + 1.0
+nmos_span = max(abs(x) for drops in channel.drops.values() for x, _, _ in drops) + 1.0
 place(pcell("ptap1", w="%gu" % round(2 * nmos_span, 3), l="0.8u"), -nmos_span, PTAP_TOP - 0.8)
 
 # THROUGH LINES: bottom-plate pins and the top-plate bus
@@ -325,7 +345,7 @@ for net in ("topp", "topn"):
 
 channel.draw()
 for net in ("vinp", "vinn", "vrefp", "samp", "hold", "vdd", "vss"):
-    x = min(channel.drops[net]) if net != "vinn" else max(channel.drops[net])
+    x = channel.span(net)[1 if net == "vinn" else 0]
     label("Metal3", net, x, channel.track_y(net))
 
 layout.write(sys.argv[1])
