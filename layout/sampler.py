@@ -18,7 +18,6 @@ PITCH = 0.51           # column pitch: 0.29 via pads with 0.22 between
 TRACK_PITCH = 0.45     # channel tracks: 0.2 Metal3 with 0.25 between
 BAR = 0.3              # gate bar from the active edge, clear of the contact rules
 GAP = 0.6              # gate column to the next device
-PORT_NETS = {"vinp", "vinn", "topp", "topn", "vrefp", "samp", "hold", "vdd", "vss"}
 
 # CHANNEL TRACKS, from the NMOS row up
 # The side's nets have fixed rows, each next to the devices that use it most. The control logic's
@@ -167,7 +166,6 @@ through = []                  # Metal2 lines to the top edge: (x, y from, net)
 # DEVICES
 def mos(device, u, side, sign, through_net=None):
     """Places a transistor with its active edge on the channel side; returns the next free u."""
-    info = device["nets"]
     pmos = device["model"].endswith("pmos")
     cell = pcell("pmos" if pmos else "nmos", model=device["model"], w=device["w"], l=device["l"], ng=device["ng"])
     active = shapes(cell, "Activ")
@@ -178,7 +176,7 @@ def mos(device, u, side, sign, through_net=None):
     place(cell, sign * u, y, mirror=sign < 0)
     edge = YP if pmos else YN
     toward = -1 if pmos else 1
-    drain, gate, source = (side_net(net, side) for net in info[:3])
+    drain, gate, source = (side_net(net, side) for net in device["nets"][:3])
 
     # SOURCE AND DRAIN
     for index, strip in enumerate(strips):
@@ -256,39 +254,38 @@ for name in logic_p:
 
 # SIDES, MIRRORED ABOUT THE AXIS (P to the left)
 def draw_side(side, sign):
-    devices = SIDE
     u0 = width / 2 + 1.0
-    up = mos(devices["mptop"], u0, side, sign, through_net="top" + side)
+    up = mos(SIDE["mptop"], u0, side, sign, through_net="top" + side)
     un = u0
 
     # INPUT SWITCHES IN BIT ORDER
     for bit in BITS:
         u = max(un, up)
         net = side_net("b" + bit, side)
-        un = mos(devices["mn" + bit], u, side, sign, through_net=net)
-        up = mos(devices["mp" + bit], u, side, sign, through_net=net)
+        un = mos(SIDE["mn" + bit], u, side, sign, through_net=net)
+        up = mos(SIDE["mp" + bit], u, side, sign, through_net=net)
 
     # BOOTSTRAP
     for name in ["mninput", "mnfollow", "mnstart", "mnground", "mncascode", "mndischarge"]:
-        un = mos(devices[name], un, side, sign)
+        un = mos(SIDE[name], un, side, sign)
     via("Metal1", "Metal2", sign * (un + 0.2), PTAP_TOP - 0.4)
     channel.drop("vss", sign * (un + 0.2), PTAP_TOP - 0.4, "Metal2")
     un += 1.0
-    up = mos(devices["mprelease"], up, side, sign)
+    up = mos(SIDE["mprelease"], up, side, sign)
     tap = up + 0.2
     stack(sign * tap, NTAP_BOTTOM + 0.5, NTAP_BOTTOM + 0.2, NTAP_BOTTOM + 0.8)
     channel.drop("vdd", sign * tap, NTAP_BOTTOM + 0.5, "Metal4")
     rail = tap + 0.6
 
-    # BOOT WELL: its own n-well, 1.8 um from the supply well
+    # BOOT WELL: its own n-well, 2.4 um from the supply well for the buried-layer rule
     start = rail + 0.24 + 2.4 + 0.6
     place(pcell("ntap1", w="1u", l="1u"), sign * start + (-1 if sign < 0 else 0), YP)
     stack(sign * (start + 0.5), YP + 0.5, YP + 0.2, YP + 0.8)
     channel.drop("boot_" + side, sign * (start + 0.5), YP + 0.5, "Metal4")
     up = start + 1.6
-    up = mos(devices["mpcharge"], up, side, sign)
-    up = mos(devices["mpconnect"], up, side, sign)
-    well_top = max(YP + max(height(devices[name]) for name in ("mpcharge", "mpconnect")) + 0.31, YP + 1.24)
+    up = mos(SIDE["mpcharge"], up, side, sign)
+    up = mos(SIDE["mpconnect"], up, side, sign)
+    well_top = max(YP + max(height(SIDE[name]) for name in ("mpcharge", "mpconnect")) + 0.31, YP + 1.24)
     box("NWell", sign * (start - 0.3), YP - 0.31, sign * (up - GAP + 0.3), well_top)
     # the deck adds buried layer under wide wells: one rectangle with the tap's avoids a jog
     box("nBuLay", sign * (start - 0.24), YP - 0.24, sign * (up - GAP - 0.7), max(YP + 1.24, well_top - 1.0))
