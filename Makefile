@@ -6,9 +6,10 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all top test check signoff pytest clean
 
-all: cosim
+all: cosim layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 # MAIN JOB
 top: cosim
@@ -18,7 +19,7 @@ top: cosim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: cosim
+signoff: cosim layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
