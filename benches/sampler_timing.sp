@@ -11,10 +11,10 @@ vrefnsource vrefnsource 0 pwl(0 0 2n {vrefn})
 rrefn vrefnsource vrefn 50
 
 * INPUT
-* near full scale, so that the four samples take the bootstrap from both ends of the input range
-vinpsource inpsource 0 sin(0.6 0.17825 4.921875meg 0 0 70)
+* a quarter period between samples: they fall on the top, middle and bottom of the -1 dBFS range
+vinpsource inpsource 0 sin(0.6 0.17825 1.25meg 0 0 12.15)
 rinp inpsource vinp 50
-vinnsource innsource 0 sin(0.6 0.17825 4.921875meg 0 0 250)
+vinnsource innsource 0 sin(0.6 0.17825 1.25meg 0 0 192.15)
 rinn innsource vinn 50
 
 * SAMP
