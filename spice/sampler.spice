@@ -16,7 +16,6 @@ xmninput vin gate bottom vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps
 xmnground bottom enb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; bottom to 0 V in hold
 xmncascode gate vdd discharge vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; keeps the discharge device below VDD
 xmndischarge discharge enb vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate line from 1.9 V to below 0.4 V in about 0.3 ns
-cwiregate gate vss 10f ; wire estimate, gate line along 18 switches
 
 * INPUT SWITCHES
 * 3/64 um a half-unit: 1.6 kohm um at Vgs 0.95 V, ss_cold, is 70 ohm for 1.2 pF; the PMOS takes over near 0.8 V
@@ -81,14 +80,10 @@ xmpgtop gtop track vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=
 xmngtop gtop track vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * INPUT SWITCH DELAY
-xmpdelay1 delay1 sampb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; L 0.5 um for delay
+xmpdelay1 delay1 sampb vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; L 0.5 um for delay; two stages, as the drawn wiring doubles each load
 xmndelay1 delay1 sampb vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpdelay2 delay2 delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmndelay2 delay2 delay1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpdelay3 delay3 delay2 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmndelay3 delay3 delay2 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmpdelay4 sampdelayedb delay3 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmndelay4 sampdelayedb delay3 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmpdelay2 sampdelayedb delay1 vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmndelay2 sampdelayedb delay1 vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * HOLD DELAY
 xmpholddelay1 holddelay1 hold vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; covers the cdac switches' turn-off
@@ -124,7 +119,6 @@ xmpdisable1 disablerawb disableraw vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6
 xmndisable1 disablerawb disableraw vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmpdisable2 enb disablerawb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; input-switch PMOS gates, 130 fF
 xmndisable2 enb disablerawb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-cwireenb enb vss 10f ; wire estimate
 
 * HOLD
 * hold waits for enb and a delay that covers the gate line's discharge.
