@@ -1,8 +1,13 @@
+* DELAYS
+* The bridges' and d_cosim's own delays, set here because their defaults are 1 ns. The delay sweep changes them.
+.param bridge_delay = 0.1n
+.param cosim_delay = 0.1n
+
 * CONTROLLER INPUTS
 * One threshold at mid-supply, so that no input ever reads as unknown
 actrl_in [clk_int pd cmp0 cmp1]
 + [ctrl_d_clk_int ctrl_d_pd ctrl_d_cmp0 ctrl_d_cmp1] ctrl_adc
-.model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+.model ctrl_adc adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay={bridge_delay} fall_delay={bridge_delay})
 
 * CONTROLLER
 * Nodes follow the wrapper's vectors in the order that the cosim make rule checks (word,
@@ -16,7 +21,7 @@ actrl [ctrl_d_clk_int ctrl_d_pd ctrl_d_cmp0 ctrl_d_cmp1]
 + ctrl_d_dn1_7 ctrl_d_dn1_6 ctrl_d_dn1_5 ctrl_d_dn1_4 ctrl_d_dn1_3 ctrl_d_dn1_2 ctrl_d_dn1_1 ctrl_d_dn1_0
 + ] ctrl_model
 * The path is quoted so that ngspice keeps its case
-.model ctrl_model d_cosim(simulation="$ROOT/build/cosim/twinsar_ctrl_cosim.so" delay=0.1n)
+.model ctrl_model d_cosim(simulation="$ROOT/build/cosim/twinsar_ctrl_cosim.so" delay={cosim_delay})
 
 * CONTROLLER OUTPUTS
 actrl_out [

@@ -9,9 +9,10 @@ vsupply vdd_src 0 pwl(0 0 50n {vdd})
 rsupply vdd_src vdd 1
 
 * REFERENCES
-vvrefp vrefp_src 0 {vrefp}
+* They ramp with VDD and stay below it, so no p+ source on VREFP forward-biases its n-well.
+vvrefp vrefp_src 0 pwl(0 0 50n {vrefp})
 rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 {vrefn}
+vvrefn vrefn_src 0 pwl(0 0 50n {vrefn})
 rvrefn vrefn_src vrefn 50
 
 * INPUT

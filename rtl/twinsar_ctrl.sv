@@ -113,12 +113,12 @@ module twinsar_ctrl (
 
   end
 
-  // The DAC returns to its mid state from the rising edge that starts tracking; the registers
-  // follow on the next falling edge, while track is still high, so the gate never glitches.
-  assign up0 = up_bits[0] & {8{!track[0]}};
-  assign dn0 = dn_bits[0] & {8{!track[0]}};
-  assign up1 = up_bits[1] & {8{!track[1]}};
-  assign dn1 = dn_bits[1] & {8{!track[1]}};
+  // The DAC returns to mid on the falling edge after track rises, never on a rising edge, where the
+  // other channel decides. No gate by track follows the registers.
+  assign up0 = up_bits[0];
+  assign dn0 = dn_bits[0];
+  assign up1 = up_bits[1];
+  assign dn1 = dn_bits[1];
 
   assign track0  = track[0];
   assign track1  = track[1];

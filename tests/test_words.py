@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from twinsar.metrics import RecordError
-from twinsar.words import COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error, wake_error
+from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error,
+                           top_plate_range, wake_error, window_average)
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -109,16 +110,82 @@ def test_staircase_error_takes_the_worst_word_in_either_order(first, second):
 
 @pytest.mark.parametrize("drift0, drift1", [(2, 5), (5, 2)])
 def test_wake_error_takes_the_worse_channel_in_either_order(drift0, drift1):
-    words = []
-    for number in range(4):
-        words.append(word(0, 300 + (drift0 if number == 0 else 0)))
-        words.append(word(1, 300 - (drift1 if number == 0 else 0)))
-    assert wake_error(words, 4) == max(drift0, drift1)
+    words = [word(0, 300 + drift0, code_centre(300)), word(1, 100 - drift1, code_centre(100))]
+    for number in range(3):
+        words.append(word(0, 200, code_centre(200)))
+        words.append(word(1, 400, code_centre(400)))
+    words += [word(0, 300, code_centre(300)), word(1, 100, code_centre(100))]
+    assert wake_error(words) == max(drift0, drift1)
 
 
-def test_wake_error_needs_every_word():
-    words = [word(0, 300), word(1, 300)] * 3 + [word(0, 300)]
-    with pytest.raises(RecordError, match="channel 1 gave 3 words, 4 expected"):
-        wake_error(words, 4)
+def test_wake_error_compares_only_the_same_input():
+    words = [word(0, 300, code_centre(300)), word(1, 100, code_centre(100)),
+             word(0, 302, code_centre(302)), word(1, 100, code_centre(100)),
+             word(0, 301, code_centre(300) + LSB / 16), word(1, 101, code_centre(100))]
+    assert wake_error(words) == 1
+
+
+def test_wake_error_needs_the_first_input_again():
+    words = [word(0, 300, code_centre(300)), word(1, 100, code_centre(100)),
+             word(0, 300, code_centre(300)), word(1, 100, code_centre(101))]
+    with pytest.raises(RecordError, match="channel 1 never converts its first input again"):
+        wake_error(words)
+    with pytest.raises(RecordError, match="channel 1 gave no word"):
+        wake_error(words[::2])
     with pytest.raises(RecordError):
         staircase_error([])
+
+
+def ramp_table(slope=2.0):
+    time = np.linspace(0, 1e-6, 1001)
+    return {"time": time, "p": slope * time / 1e-6 + 1.0, "flat": np.full_like(time, 0.25)}
+
+
+def test_window_average_of_known_signals():
+    table = ramp_table()
+    assert window_average(table, "flat", 0.1e-6, 0.9e-6) == pytest.approx(0.25)
+    # a ramp from 1 to 3 over the record: its mean over 0.2 to 0.4 us is 1.6
+    assert window_average(table, "p", 0.2e-6, 0.4e-6) == pytest.approx(1.6)
+    assert window_average(table, "p", 0.2e-6 + 3e-10, 0.4e-6 + 3e-10) == pytest.approx(1.6006)
+
+
+def test_window_average_weights_uneven_steps_by_time():
+    time = np.array([0.0, 1e-9, 2e-9, 10e-9])
+    table = {"time": time, "p": np.array([0.0, 0.0, 1.0, 1.0])}
+    assert window_average(table, "p", 0.0, 10e-9) == pytest.approx((0.5 + 8.0) / 10)
+
+
+def test_window_outside_the_record_fails():
+    with pytest.raises(RecordError, match="outside the record"):
+        window_average(ramp_table(), "p", 0.5e-6, 1.5e-6)
+    with pytest.raises(RecordError):
+        window_average(ramp_table(), "p", 0.6e-6, 0.5e-6)
+
+
+@pytest.mark.parametrize("low, high", [(0.78, 0.86), (0.86, 0.78)])
+def test_top_plate_range_covers_both_channels_in_either_order(low, high):
+    time = np.arange(0, 40 * PERIOD, STEP)
+    table = {"time": time}
+    for channel, level in ((0, low), (1, high)):
+        table[f"topp{channel}"] = np.full_like(time, level + 0.01)
+        table[f"topn{channel}"] = np.full_like(time, level - 0.01)
+    # a spike while channel 0 tracks, outside its decisions, is not counted
+    table["topp0"][(time > 1 * PERIOD) & (time < 2 * PERIOD)] = 2.0
+    words = [Word(0.0, 0, 0, 3 * PERIOD, 0.0, False), Word(0.0, 1, 0, 9 * PERIOD, 0.0, False)]
+    assert top_plate_range(table, words, PERIOD) == pytest.approx((min(low, high), max(low, high)))
+
+
+def test_top_plate_range_reads_the_decisions_only():
+    time = np.arange(0, 40 * PERIOD, STEP)
+    table = {"time": time, "topp0": np.full_like(time, 0.8), "topn0": np.full_like(time, 0.8)}
+    table["topn0"][(time > 8 * PERIOD) & (time < 8.2 * PERIOD)] = 0.6
+    words = [Word(0.0, 0, 0, 3 * PERIOD, 0.0, False)]
+    assert top_plate_range(table, words, PERIOD) == pytest.approx((0.7, 0.8))
+    late = [Word(0.0, 0, 0, 30 * PERIOD, 0.0, False)]
+    assert top_plate_range(table, late, PERIOD) == pytest.approx((0.8, 0.8))
+
+
+def test_missing_extra_column_fails(tmp_path):
+    write(tmp_path / "words.txt", waveforms([10], [0]))
+    with pytest.raises(RecordError, match="no column p_vdd"):
+        read_table(tmp_path / "words.txt", ["p_vdd"])

@@ -22,15 +22,16 @@ class Word:
     samp_glitch: bool  # samp rose during the decisions
 
 
-def read_table(path):
-    """A wrdata table (one time column, vector names on the first line) as a dict of arrays."""
+def read_table(path, extra=()):
+    """A wrdata table (one time column, vector names on the first line) as a dict of arrays, with the word
+    columns and the extra ones."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from error
-    missing = [name for name in COLUMNS[1:] if name not in names]
+    missing = [name for name in COLUMNS[1:] + list(extra) if name not in names]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
     try:
@@ -102,12 +103,40 @@ def staircase_error(words):
     return max(abs(word.code - ideal_code(word.vin)) for word in words)
 
 
-def wake_error(words, per_channel):
-    """Worst distance, over both channels, of a channel's first word from its word number per_channel."""
+def wake_error(words):
+    """Worst distance, over both channels, of a channel's first word from its later words of the same input."""
     worst = 0
     for channel in (0, 1):
-        codes = [word.code for word in words if word.channel == channel]
-        if len(codes) < per_channel:
-            raise RecordError(f"channel {channel} gave {len(codes)} words, {per_channel} expected")
-        worst = max(worst, abs(codes[0] - codes[per_channel - 1]))
+        own = [word for word in words if word.channel == channel]
+        if not own:
+            raise RecordError(f"channel {channel} gave no word")
+        again = [word for word in own[1:] if abs(word.vin - own[0].vin) < LSB / 8]
+        if not again:
+            raise RecordError(f"channel {channel} never converts its first input again")
+        worst = max(worst, max(abs(word.code - own[0].code) for word in again))
     return worst
+
+
+def window_average(table, name, start, stop):
+    """Time average of a column from start to stop, trapezoidal over the simulator's own steps."""
+    time = table["time"]
+    if not time[0] <= start < stop <= time[-1]:
+        raise RecordError(f"window {start * 1e9:.2f} to {stop * 1e9:.2f} ns lies outside the record")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, table[name])
+    return float(np.sum((values[1:] + values[:-1]) / 2 * np.diff(points)) / (stop - start))
+
+
+def top_plate_range(table, words, period):
+    """Lowest and highest top-plate common mode of each word's channel from decision 1 (rising edge 3) to
+    half a period after decision 9 (rising edge 11); the sampling edge is falling edge 2.5."""
+    time = table["time"]
+    lowest, highest = np.inf, -np.inf
+    for word in words:
+        inside = (time > word.sampled_at + period / 2) & (time < word.sampled_at + 9 * period)
+        if not np.any(inside):
+            raise RecordError(f"no point of the record inside the decisions sampled at {word.sampled_at * 1e9:.2f} ns")
+        common = (table[f"topp{word.channel}"][inside] + table[f"topn{word.channel}"][inside]) / 2
+        lowest, highest = min(lowest, float(common.min())), max(highest, float(common.max()))
+    return lowest, highest

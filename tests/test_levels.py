@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import pytest
+
+from twinsar.levels import HALF, LEVELS, include_text, ideal_sar
+
+ROOT = Path(__file__).resolve().parents[1]
+CHANNELS = (0, 1)
+BIT5_DECISION = 3  # bits 8, 7, 6, then bit 5 on rising edge 6 of the frame
+
+
+def conversions(channel):
+    return [(number, ideal_sar(x)) for number, (x, _) in enumerate(LEVELS) if number % 2 == channel]
+
+
+# IDEAL SAR
+
+@pytest.mark.parametrize("x, code", [(0.0, 256), (-1e-9, 255), (0.2, 256), (-0.2, 255), (-127.8, 128),
+                                     (128.2, 384), (255.4, 511), (-255.9, 0), (175.5, 431)])
+def test_ideal_sar_codes(x, code):
+    assert ideal_sar(x).code == code
+
+
+def test_ideal_sar_residues_follow_the_search():
+    conversion = ideal_sar(96.5)  # code 352 = 1 0110 0000
+    assert conversion.bits == [1, 0, 1, 1, 0, 0, 0, 0, 0]
+    assert conversion.residues == pytest.approx([96.5, -31.5, 32.5, 0.5, -15.5, -7.5, -3.5, -1.5, -0.5])
+
+
+def test_ideal_sar_bit_order_and_sign():
+    low, high = ideal_sar(-255.5), ideal_sar(255.5)
+    assert low.bits == [0] * 9 and high.bits == [1] * 9
+    assert ideal_sar(-2.5).code == HALF - 3
+
+
+# LEVEL RULES
+
+def test_sixteen_levels_alternate_and_stay_in_range():
+    assert len(LEVELS) == 16
+    assert all(-HALF < x < HALF for x, _ in LEVELS)
+    assert all(reason for _, reason in LEVELS)
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+def test_every_up_and_dn_bit_switches_both_ways(channel):
+    # up[k] follows a one in bit k + 1 and dn[k] a zero; each clears at the next track, so a one and a zero
+    # in every bit switch every up and dn line on and off
+    bits = [conversion.bits for _, conversion in conversions(channel)]
+    for position in range(9):
+        assert {word[position] for word in bits} == {0, 1}, f"bit {8 - position} of channel {channel}"
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+def test_every_decision_has_a_small_residue(channel):
+    residues = [conversion.residues for _, conversion in conversions(channel)]
+    for position in range(9):
+        assert min(abs(word[position]) for word in residues) < 2, f"bit {8 - position} of channel {channel}"
+
+
+@pytest.mark.parametrize("transition", [128, 256, 384])
+def test_levels_near_the_major_transitions(transition):
+    assert any(abs(x + HALF - transition) < 0.25 for x, _ in LEVELS)
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+def test_victim_of_the_other_frame_edge_has_a_small_residue(channel):
+    # conversion l decides bit 5 on the edge that starts conversion l + 1, whose DAC returns from the code of
+    # conversion l - 1; that code lies in the outer 16 of full scale at least once
+    cases = [(number, conversion) for number, conversion in conversions(channel)
+             if 1 <= number <= len(LEVELS) - 2 and abs(conversion.residues[BIT5_DECISION]) < 1]
+    assert cases
+    assert any(abs(ideal_sar(LEVELS[number - 1][0]).code - HALF + 0.5) > 224 for number, _ in cases)
+
+
+@pytest.mark.parametrize("channel", CHANNELS)
+def test_first_level_recurs_later_at_a_code_centre(channel):
+    first = LEVELS[channel][0]
+    assert any(x == first for x, _ in LEVELS[channel + 2::2])
+    assert min(abs(residue) for residue in ideal_sar(first).residues) == pytest.approx(0.5)
+
+
+def test_bench_include_matches_the_table():
+    assert (ROOT / "benches" / "levels.inc").read_text() == include_text()
