@@ -22,7 +22,11 @@ rvinn vinn_src vinn 50
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 50n {vdd} {t_pd} {vdd} {t_pd+200p} 0)
+* A second pulse lies past the end of the run unless a deck sets t_pd_again and t_pd_release after this file.
+.param t_pd_again = 1
+.param t_pd_release = 2
+vpd pd_src 0 pwl(0 0 50n {vdd} {t_pd} {vdd} {t_pd+200p} 0 {t_pd_again} 0 {t_pd_again+200p} {vdd}
++ {t_pd_release} {vdd} {t_pd_release+200p} 0)
 rpd pd_src pd 50
 
 * MACRO

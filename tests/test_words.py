@@ -3,7 +3,7 @@ import pytest
 
 from twinsar.metrics import RecordError
 from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error,
-                           top_plate_range, wake_error, window_average)
+                           disturbance, top_plate_range, wake_error, window_average)
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -189,3 +189,15 @@ def test_missing_extra_column_fails(tmp_path):
     write(tmp_path / "words.txt", waveforms([10], [0]))
     with pytest.raises(RecordError, match="no column p_vdd"):
         read_table(tmp_path / "words.txt", ["p_vdd"])
+
+
+def test_disturbance_reads_the_largest_move_after_the_start():
+    time = np.arange(0, 20e-9, STEP)
+    table = {"time": time, "topp1": np.full_like(time, 0.80), "topn1": np.full_like(time, 0.79)}
+    table["topp1"][(time > 5e-9) & (time < 6e-9)] = 0.803
+    table["topn1"][(time > 7e-9) & (time < 7.5e-9)] = 0.785
+    assert disturbance(table, 1, 4e-9, 4e-9) == pytest.approx(0.005)
+    assert disturbance(table, 1, 4e-9, 2e-9) == pytest.approx(0.003)
+    assert disturbance(table, 1, 10e-9, 3e-9) == pytest.approx(0.0)
+    with pytest.raises(RecordError, match="outside the record"):
+        disturbance(table, 1, 19e-9, 3e-9)

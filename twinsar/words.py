@@ -22,16 +22,16 @@ class Word:
     samp_glitch: bool  # samp rose during the decisions
 
 
-def read_table(path, extra=()):
-    """A wrdata table (one time column, vector names on the first line) as a dict of arrays, with the word
-    columns and the extra ones."""
+def read_table(path, extra=(), words=True):
+    """A wrdata table (one time column, vector names on the first line) as a dict of arrays, with the extra
+    columns and, unless words is false, the word columns."""
     try:
         with open(path) as handle:
             names = handle.readline().split()
             rows = [line.split() for line in handle if line.strip()]
     except OSError as error:
         raise RecordError(f"{path}: {error.strerror}") from error
-    missing = [name for name in COLUMNS[1:] + list(extra) if name not in names]
+    missing = [name for name in (COLUMNS[1:] if words else []) + list(extra) if name not in names]
     if missing:
         raise RecordError(f"{path}: no column {', '.join(missing)}")
     try:
@@ -140,3 +140,14 @@ def top_plate_range(table, words, period):
         common = (table[f"topp{word.channel}"][inside] + table[f"topn{word.channel}"][inside]) / 2
         lowest, highest = min(lowest, float(common.min())), max(highest, float(common.max()))
     return lowest, highest
+
+
+def disturbance(table, channel, at, after):
+    """Largest move of a channel's top-plate differential from its value at `at` within `after` seconds."""
+    time = table["time"]
+    if not time[0] <= at < at + after <= time[-1]:
+        raise RecordError(f"{at * 1e9:.2f} ns plus {after * 1e9:.2f} ns lies outside the record")
+    differential = table[f"topp{channel}"] - table[f"topn{channel}"]
+    start = float(np.interp(at, time, differential))
+    inside = (time > at) & (time <= at + after)
+    return float(np.max(np.abs(differential[inside] - start))) if np.any(inside) else 0.0
