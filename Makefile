@@ -4,7 +4,10 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all top test check signoff pytest clean
+OUT ?= build/signoff
+JOBS ?= 3
+
+.PHONY: all top test check signoff pytest clean crossed pd-pulse delay-sweep levels
 
 all: cosim
 
@@ -13,6 +16,23 @@ include mk/cosim.mk
 # MAIN JOB
 top: cosim
 	signoff sim signoff/twinsar.toml top --corner tt
+
+# RUNS OUTSIDE CI
+# Their results are recorded in doc/crossed-corners.md and the design notes.
+crossed: cosim
+	signoff run runs/crossed.toml --out $(OUT)/crossed -j $(JOBS)
+
+pd-pulse: cosim
+	signoff sim runs/outside.toml pd_pulse --corner ss_cold --out $(OUT)/pd-pulse -j 1
+
+delay-sweep: cosim
+	signoff sim runs/outside.toml delay_sweep --corner tt --at output_delay=0,1e-10,2e-10,3e-10 \
+		--out $(OUT)/delay-sweep -j $(JOBS)
+
+# LEVELS
+# The staircase's include is made from its table; tests/test_levels.py checks that the two agree.
+levels:
+	$(PYTHON) -m twinsar.levels > benches/levels.inc
 
 # TESTS
 pytest:
