@@ -1,14 +1,16 @@
 twinsar channel-to-channel skew: both channels' top-plate switch gate edges, six cycles apart
 
-* The clock buffer, both channels' clock gates, samplers and comparators, and the bias cell. track and cmp_en
-* come from sources through 1 kohm, timed as the controller times them, so each sampling edge meets the other
-* channel deciding.
-* Edges are counted from 0 at tclk/4. Channel 0's frame starts at edge 2 and samples on falling edge 4.5;
-* channel 1's starts at edge 8 and samples on falling edge 10.5, and a frame of its own before that keeps its
-* comparator clock running from edge 1 (PD falls just before it) to edge 7.
+* The clock buffer, both channels' clock gates, samplers and comparators, and the bias cell. track comes from
+* a source through 1 kohm, timed as the controller times it. Edges are counted from 0 at tclk/4: PD falls just
+* before edge 2, channel 0's frame starts at edge 3 and samples on falling edge 5.5, channel 1's starts at edge
+* 9 and samples on falling edge 11.5. VDD ramps in 20 ns: a 10 ns ramp stopped a mismatch sample with 'timestep
+* too small' on vdd.
+* The comparators stay in reset. In the macro each sampling edge meets the other channel's comparator clock
+* alike, so that load cancels in the skew; here a comparator clocked on a zero residue only stopped two
+* mismatch samples with 'timestep too small' while it regenerated.
 .param tclk = {1/60e6}
 .func edge(n) {tclk/4 + n*tclk + 0.3n}
-.param t_end = {tclk/4 + 10.5*tclk + 2n}
+.param t_end = {tclk/4 + 11.5*tclk + 2n}
 
 * CDAC ARRAY
 * The cdac's array lumped a bottom-plate net, with its top-plate wire estimates and its first hold inverter
@@ -60,11 +62,11 @@ xmnhold1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p p
 
 * SUPPLY AND REFERENCES
 * The references ramp with VDD and stay below it.
-vsupply vdd_src 0 pwl(0 0 10n {vdd})
+vsupply vdd_src 0 pwl(0 0 20n {vdd})
 rsupply vdd_src vdd 1
-vvrefp vrefp_src 0 pwl(0 0 10n {vrefp})
+vvrefp vrefp_src 0 pwl(0 0 20n {vrefp})
 rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 pwl(0 0 10n {vrefn})
+vvrefn vrefn_src 0 pwl(0 0 20n {vrefn})
 rvrefn vrefn_src vrefn 50
 
 * INPUT
@@ -76,18 +78,17 @@ rvinn vinn_src vinn 50
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 10n {vdd} {edge(1)-4.5n} {vdd} {edge(1)-4.3n} 0)
+vpd pd_src 0 pwl(0 0 20n {vdd} {edge(2)-4.5n} {vdd} {edge(2)-4.3n} 0)
 rpd pd_src pd 50
 
 * CONTROLLER OUTPUTS
-vtrack0 track0_src 0 pwl(0 0 {edge(2)} 0 {edge(2)+150p} {vdd} {edge(4)} {vdd} {edge(4)+150p} 0)
+vtrack0 track0_src 0 pwl(0 0 {edge(3)} 0 {edge(3)+150p} {vdd} {edge(5)} {vdd} {edge(5)+150p} 0)
 rtrack0 track0_src track0 1k
-vtrack1 track1_src 0 pwl(0 0 {edge(8)} 0 {edge(8)+150p} {vdd} {edge(10)} {vdd} {edge(10)+150p} 0)
+vtrack1 track1_src 0 pwl(0 0 {edge(9)} 0 {edge(9)+150p} {vdd} {edge(11)} {vdd} {edge(11)+150p} 0)
 rtrack1 track1_src track1 1k
-vcmp_en0 cmp_en0_src 0 pwl(0 0 {edge(4)} 0 {edge(4)+150p} {vdd})
-rcmp_en0 cmp_en0_src cmp_en0 1k
-vcmp_en1 cmp_en1_src 0 pwl(0 0 {edge(0)} 0 {edge(0)+150p} {vdd} {edge(7)} {vdd} {edge(7)+150p} 0)
-rcmp_en1 cmp_en1_src cmp_en1 1k
+vcmp_en cmp_en_src 0 0
+rcmp_en0 cmp_en_src cmp_en0 1k
+rcmp_en1 cmp_en_src cmp_en1 1k
 
 * CLOCK PATH AND CHANNELS
 * While the top-plate switches open, hold is low and every cdac switch and rail is off, so the sampler's load
@@ -127,8 +128,8 @@ ccmp1 cmp1 0 10f
 
 .control
 run
-meas tran gate0 when v(xsampler0.gtop)=$&vhalf rise=1 td=60n
-meas tran gate1 when v(xsampler1.gtop)=$&vhalf rise=1 td=160n
+meas tran gate0 when v(xsampler0.gtop)=$&vhalf rise=1 td=80n
+meas tran gate1 when v(xsampler1.gtop)=$&vhalf rise=1 td=180n
 let skew_ps = (gate1 - gate0 - 6*tclk)*1e12
 let gate0_ns = gate0*1e9
 let gate1_ns = gate1*1e9
