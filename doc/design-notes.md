@@ -2,7 +2,7 @@
 
 Each entry is a design failure met while building the macro: what failed, its cause, the fix, and the run
 that showed it. Runs are `signoff sim signoff/twinsar.toml BENCH --corner C` unless a scratch deck is named;
-figures are from the schematic with estimated wire loads.
+figures are from the schematic with estimated wire loads unless the entry says extracted.
 
 ## Comparator
 
@@ -116,3 +116,47 @@ figures are from the schematic with estimated wire loads.
   `(strobe18 < t_to)`, and ngspice's control language reads `<` as an input redirection, so the `let` failed.
   It is `lt` now. Run: the power bench at tt in `.ci/run` on a clean clone of commit 29b230a (its measures
   before the failure read 0.113 mW from VDD, 0.007 mW from VREFP and 0.003 mW into VREFN).
+
+## Drawn comparator
+
+- **TopMetal1 notches at the capacitor top-plate tabs (DRC TM1.b, 4 errors).** The TopMetal1 tab from each
+  noise-limit capacitor's top plate to its via island was 1.64 um tall against a 2.1 um island, which left notches
+  narrower than 1.64 um. The tab is now as tall as the island. Run: `signoff run signoff/comparator.toml --only drc,lvs`
+  on the first draw, clean after the fix.
+- **The layout added -0.2 mV of offset.** The extracted nominal offset was -0.22 mV against -0.02 mV on the
+  schematic. Removing the extracted capacitors group by group gave +0.02 mV with no wiring capacitors, -0.12 mV
+  without the preamp output capacitors and -0.07 mV without the StrongARM output capacitors. The tail bar lay next to
+  the pre_p drain bar only (pre_p to tail 1.18 fF against 0.68 fF for pre_n), the pre_p strap was 2 um longer than
+  pre_n's, and both set inputs' vias sat next to the outn line. The tail bar now lies midway between the drain bars,
+  the straps are equal, and outp and outn run on either side of the input row: -0.07 mV nominal, with 9.28 and
+  9.26 fF on pre_p and pre_n. Run: comp_offset at tt with no mismatch, on the extracted cell through a scratch
+  configuration.
+- **The common-centroid form changed the netlist, not the sizes.** The input pair is one ten-finger device in the
+  order D AA BBBB AA D, so each side is ng=4 with a shorted dummy at each end; each rppd load is four 28.3 um
+  segments in series, interleaved B A A B A B B A, whose shorter length makes up for the extra contact heads; the
+  clocked tail has two fingers. Totals are unchanged. Run: LVS match in `signoff run signoff/comparator.toml`.
+
+## Drawn sampler
+
+- **NBL.a, 4 errors.** The DRC deck grows a buried layer under wide wells, and with the ntap1's own nBuLay this left
+  a jog narrower than 1 um in the bootstrap well. One nBuLay rectangle now covers both, and the bootstrap well sits
+  2.4 um from the supply well (NBL.d asks 2.2 um). Run: first DRC of the drawn sampler.
+- **M1.d, M2.d, M3.d and M4.d, 536 errors.** The 0.15 to 0.19 um source and drain strips with a via pad, and the
+  Metal2 to Metal4 pads inside stacked vias, are under each layer's minimum area. Each now gets a pad of its own
+  (0.29 x 0.4 um on Metal1, 0.29 x 0.57 um on Metal2 and Metal3, 0.29 x 0.6 um on Metal4). LVS matched on the first
+  run. Run: the same DRC.
+- **The first extraction tripled the timing gaps.** At tt the top-plate-first gap went from 781 to 2167 ps and the
+  break-before-make gaps from 529 and 413 to 1025 and 1387 ps. The channel had one Metal3 track a logic net, 33 in
+  all, with 14 um drops: 181 fF on enb (10 fF estimated) and 46 fF on each bootstrapped gate line (10 fF
+  estimated). Side nets now run next to the devices that use them and logic nets share tracks, 12 in all: enb
+  77 fF, gate lines 23 fF. Run: sampler_timing at tt on the extracted cell.
+- **hold rose 4.4 ns after samp at ss_cold, against 2.6 ns on the schematic.** The drawn wiring about doubles the load
+  of each L = 0.5 um delay stage, which left the DAC less of the 8.3 ns before the first decision. The input-switch
+  delay lost two of its four stages. Hold now rises 3.68 ns after samp at ss_cold, and the top-plate-first gap is
+  731 ps at ff_hot, its smallest. Placing the top-plate gate driver in netlist order had split the enable nets and
+  cost another 0.26 ns; the stages are now placed in signal order. Runs: sampler_timing at every corner, and the
+  whole circuit with the drawn sampler at tt, ss_cold and ff_hot (16 words, 0 LSB).
+- **Top-plate wiring 17.5 fF a side (open).** Most of it is Metal1 coupling between the interleaved strips of the
+  120 um top-plate switch, 12.9 fF of it to VREFP, so it scales with the switch. The attenuation a falls from 0.878
+  on the schematic to 0.865 at tt (sampler bench on the extracted cell); the top-plate parasitic budget line stays
+  open.
