@@ -4,15 +4,16 @@
 .param tclk = {1/60e6}
 
 * SUPPLY
-* VDD ramps while PD is high, through the 1 ohm of the supply.
-vsupply vdd_src 0 pwl(0 0 50n {vdd})
+* VDD ramps over 200 ns while PD is high, through the 1 ohm of the supply. A 50 ns ramp stopped with 'timestep
+* too small' once the benches took a 1 ns maximum step.
+vsupply vdd_src 0 pwl(0 0 200n {vdd})
 rsupply vdd_src vdd 1
 
 * REFERENCES
 * They ramp with VDD and stay below it, so no p+ source on VREFP forward-biases its n-well.
-vvrefp vrefp_src 0 pwl(0 0 50n {vrefp})
+vvrefp vrefp_src 0 pwl(0 0 200n {vrefp})
 rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 pwl(0 0 50n {vrefn})
+vvrefn vrefn_src 0 pwl(0 0 200n {vrefn})
 rvrefn vrefn_src vrefn 50
 
 * INPUT
@@ -25,7 +26,7 @@ rclk clk_src clk 50
 * A second pulse lies past the end of the run unless a deck sets t_pd_again and t_pd_release after this file.
 .param t_pd_again = 1
 .param t_pd_release = 2
-vpd pd_src 0 pwl(0 0 50n {vdd} {t_pd} {vdd} {t_pd+200p} 0 {t_pd_again} 0 {t_pd_again+200p} {vdd}
+vpd pd_src 0 pwl(0 0 200n {vdd} {t_pd} {vdd} {t_pd+200p} 0 {t_pd_again} 0 {t_pd_again+200p} {vdd}
 + {t_pd_release} {vdd} {t_pd_release+200p} 0)
 rpd pd_src pd 50
 

@@ -47,7 +47,8 @@ vinn vinn_src 0 pwl(0 {vcm-level_0/2}
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel1.topp) v(xcore.xchannel1.topn)
 + v(vdd) v(vrefp) v(vrefn) i(vsupply) i(vvrefp) i(vvrefn)
-.tran 100p {t_end} 0 400p
+* A 1 ns maximum step gave the 400 ps step's codes at tt, ss_cold and ff_hot in three quarters of its time
+.tran 100p {t_end} 0 1n
 
 .control
 run

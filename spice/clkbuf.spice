@@ -37,14 +37,14 @@ xmn_enb2 en_b en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 * CLOCK GATE
 * NAND(en, clk_in) with en next to the output, so that in power-down clk_in reaches only the
 * node between the two NMOS devices, which stays at ground
-xmp_gate1 gate_b en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; drives the 6u buffer in ~40 ps
-xmp_gate2 gate_b clk_in vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
-xmn_gate1 gate_b en gate_1 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; 2-stack, 0.5u effective
-xmn_gate2 gate_1 clk_in vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as above
+xmp_gate1 gate_b en vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives the 18u buffer in ~50 ps
+xmp_gate2 gate_b clk_in vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as above
+xmn_gate1 gate_b en gate_1 vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; 2-stack, 1u effective
+xmn_gate2 gate_1 clk_in vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as above
 
 * BUFFER
-xmp_buf clk_int gate_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; about 0.6 kohm, 60 fF in < 0.1 ns
-xmn_buf clk_int gate_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; about 0.6 kohm, equal edges
+xmp_buf clk_int gate_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=4 as=3.18p ad=2.28p ps=20.12u pd=13.52u ; two channels' matched clock inputs, about 120 fF: a fast edge keeps their mismatch small
+xmn_buf clk_int gate_b vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; equal edges
 
 * WIRE LOAD
 * estimate: 200 um of route to both clock gates and the controller, 0.1 fF/um

@@ -69,10 +69,10 @@ xsidep vinp bplp8 bplp7 bplp6 bplp5 bplp4 bplp3 bplp2 bplp1 bplp0 bphp8 bphp7 bp
 xsiden vinn bpln8 bpln7 bpln6 bpln5 bpln4 bpln3 bpln2 bpln1 bpln0 bphn8 bphn7 bphn6 bphn5 bphn4 bphn3 bphn2 bphn1 bphn0 topn vrefp gtop en enb vdd vss sampler_side
 
 * SAMP INPUT
-xmpsamp sampb samp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; 2 fF on the clock gate
-xmnsamp sampb samp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmptrack track sampb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmntrack track sampb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmpsamp sampb samp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u ; first stage of the sampling edge: its Vt mismatch is channel skew
+xmnsamp sampb samp vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; half the PMOS
+xmptrack track sampb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; fast edge into the gtop driver, for skew
+xmntrack track sampb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the sampling edge: large for matching
 
 * TOP-PLATE GATE
 * Opens both top-plate switches first, so the sampled charge is fixed before the input switches move.
