@@ -34,7 +34,9 @@ rvinn vinn_src vinn 50
 * CLOCK, TRACK AND POWER-DOWN
 * track is high from rising edge 4 to 6 and from 8 to 10 (edges counted from 0), so samp falls on falling
 * edges 6.5 (113 ns) and 10.5 (179 ns).
-vclk clk_src 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2-200p} {tclk})
+* The clock starts on rising edge 3, after the supply ramp, as the macro's clock buffer holds clk_int low in
+* power-down. Clocked through the ramp, the clock gate let a 0.8 ns samp pulse out at fs and ff, -40 C, 1.32 V.
+vclk clk_src 0 pulse(0 {vdd} {tclk/4 + 3*tclk} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
 vtrack track_src 0 pwl(0 0 {edge(4)} 0 {edge(4)+150p} {vdd} {edge(6)} {vdd} {edge(6)+150p} 0
 + {edge(8)} 0 {edge(8)+150p} {vdd} {edge(10)} {vdd} {edge(10)+150p} 0)

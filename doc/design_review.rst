@@ -104,3 +104,61 @@ Second round
      - the sampler bench applies each sample's final SAR code before reading the small remaining
        top-plate difference, and refers code plus residue to the input
      - sampler bench (thd_sampled)
+
+Review of the first whole circuit
+---------------------------------
+
+Held on the first cut once every transistor row was met on the schematic at three corners, by reading the
+netlists, benches and controller, with three short scratch simulations at ss_cold and the first clean CI run's
+figures and times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - a channel's DAC returned to mid through ``up & !track`` on rising edge 0 of its frame, where the other
+       channel decides bit 5; the shared references dip by about 8.6 mV and only the fixed bridge delays kept
+       the victim's decision right
+     - binding row
+     - the up/dn registers clear on the falling edge while track is high; no gating by track remains
+     - top bench levels 3 and 6 (victim residue 0.5 LSB at that decision); delay sweep 0 to 0.3 ns
+   * - T2
+     - the old staircase never switched up2, up1, up0 or dn3, so a dead LSB section, swapped low bits or a
+       weight error up to 2.5 LSB passed
+     - binding row
+     - levels that switch every bit both ways with residues below 2 LSB, some within 0.25 LSB of the major
+       transitions; a DAC weight bench
+     - top bench; dac bench rows dac_weights and dac_settling
+   * - T3
+     - channel skew was read at samp from three samples at tt, not at the top-plate gate at ss_cold
+     - binding row
+     - a skew bench at the top-plate gates through clkbuf, clkgate and sampler, 30 samples at ss_cold
+     - skew bench row skew (3 sigma within 20 ps)
+   * - T4
+     - the held top plates sit at 0.80 to 0.87 V during decisions, but the comparator benches ran 0.78 and
+       0.80 V only
+     - binding row
+     - comparator and offset benches over the measured range, inputs held by transistor switches
+     - top bench prints the range; comparator bench (comp_delay, comp_polarity)
+   * - T5
+     - the references sat at their final values while VDD ramped, forward-biasing the p+ sources on VREFP
+     - reliability
+     - the references ramp with VDD; the pins table states the order
+     - README pins table; macro bench
+   * - T6
+     - wake-up was shown only from power-up, never after a PD pulse in mid-conversion
+     - binding row
+     - a whole-circuit PD-pulse run at ss_cold outside CI; PD at every clock phase in the logic bench
+     - make pd-pulse; logic bench (not built yet)
+   * - T7
+     - seven whole-circuit transients made CI about 230 CPU minutes, about two hours on a 2-core machine
+     - CI
+     - one whole-circuit bench a corner gives function, wake-up, power and the top-plate range; CI prints its
+       wall and CPU time
+     - .ci/run output

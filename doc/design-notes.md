@@ -105,8 +105,8 @@ figures are from the schematic with estimated wire loads unless the entry says e
   50 fF the wiring estimate. It scales input-referred comparator noise and offset by 1/a; the budget line is
   left unmet until the layout gives the wiring. Run: sampler bench at every corner (gain_a).
 - **A whole-circuit bench stopped with 'timestep too small' at 34 ns**, while VDD ramps with PD high, with a 1 ns
-  maximum step (wake bench at tt). A 400 ps maximum step passes the ramp; a 200 ns ramp with the 1 ns step was not
-  tried to the end. Every whole-circuit bench keeps 400 ps. Runs: wake bench at tt, and scratch copies of it cut at
+  maximum step (wake bench at tt). A 400 ps maximum step passes the ramp; the 200 ns ramp that later let the top
+  bench take a 1 ns step (below) was not tried then. Runs: wake bench at tt, and scratch copies of it cut at
   120 ns.
 - **The power bench's converting check would have voided its run.** It waited for the twentieth DVALID, which
   falls after the end of the run. It now counts the eighteenth, inside the averaging window, and prints
@@ -116,6 +116,53 @@ figures are from the schematic with estimated wire loads unless the entry says e
   `(strobe18 < t_to)`, and ngspice's control language reads `<` as an input redirection, so the `let` failed.
   It is `lt` now. Run: the power bench at tt in `.ci/run` on a clean clone of commit 29b230a (its measures
   before the failure read 0.113 mW from VDD, 0.007 mW from VREFP and 0.003 mW into VREFN).
+
+## Macro bench and review repairs
+
+The runs below are `signoff sim` on the schematic with estimated wire loads unless they say extracted; their
+folders were scratch folders under build/.
+
+- **The macro bench stopped in 1 s with 'Undefined parameter [cosim_delay]'.** The new delay parameters had been
+  written next to an `.options` line that lives in the macro include, not in the controller include. They now
+  open the controller include. Run: top at tt, first start.
+- **The power window now counts 14 words, not 18.** With wake-up, staircase and power in one run, power is
+  averaged from channel 1's first to its last sampling edge, seven whole frames of each channel (84 cycles), and
+  the power_converting row asks that all 14 words of that window arrive. The old power bench had its own
+  120-cycle window. Run: top at tt (words_in_window = 14, power 0.120 mW).
+- **The first DAC bench read 5.7 ns of settling.** Stepping dn7 after a 64 LSB sample left the comparator input
+  192 LSB from balance, a state no SAR conversion visits, and the preamp took a slow tail from there. Steps now
+  start from a mid-scale sample. Run: dac at tt, first form.
+- **A DAC weight read alone, far from balance, gave 0.76 LSB at ss_cold,** which would have failed the 0.5 LSB row.
+  The comparator's input capacitance changes under a large differential, but the SAR only decides near balance.
+  Each weight is now read near balance, with the other kind's lower bits brought in half a cycle later:
+  0.0013 LSB at ss_cold. Runs: dac at ss_cold before and after.
+- **The DAC bench took 4.7 CPU minutes at reltol 1e-4 with a 20 ps step.** reltol 1e-3 and 1.5-cycle slots give
+  the same weights within 0.002 LSB and settling within 0.05 ns in about 1.8 minutes. Runs: dac at tt, both forms.
+- **The skew bench took 2.3 to 2.6 CPU minutes a sample with the full cdac.** Each cap_cmim brings an internal node,
+  4096 in all, plus about 350 cdac transistors. While the top-plate switches open every cdac switch is off, so the
+  bench carries the array as one kit capacitor a bottom-plate net: 36 s a sample on the schematic, and a nominal
+  skew of 4.12 ps against 3.82 ps with the full cdac. Runs: skew at ss_cold, both forms, no mismatch.
+- **Skew samples stopped with 'timestep too small'.** A 10 ns supply ramp stopped one sample on vdd at 9.57 ns, and
+  two others stopped while a comparator regenerated on a zero residue. The ramp is 20 ns, and the comparators stay
+  in reset, alike in both channels. Runs: skew, 30 samples at ss_cold, first two starts.
+- **Channel skew 3 sigma 46.8 ps on the schematic and 71.7 ps on the drawn sampler, against 20 ps.** A stage-by-stage
+  run put the sigma at 7.5 ps at samp (clock gate) and 15.2 ps at the top-plate gate on the schematic; the drawn
+  wiring slows the small stages' edges and raised it to 22.3 ps. The small devices on the sampling edge's path
+  decide it: the clock gate's clock inverter, track latch and samp driver (1 to 2 um), and the sampler's samp
+  inverter (0.6/0.3 um) and track inverter (2/1 um). Those stages grew three to eight times (clock inverter
+  6/3 um, latch stack and samp driver 8/4 um, sampler input 4.8/2.4 um and 8/4 um), and the clock buffer's output
+  stage went from 4/2 to 12/6 um to keep clk_int's edge fast under the larger load. Sigma fell to 5.9 ps, mean
+  plus and minus 3 sigma -18.9 to 16.5 ps. Runs: skew, 30 samples at ss_cold on the extracted sampler, before
+  (sigma 22.3 ps) and after; the stage-by-stage run on 12 samples of the schematic.
+- **A 1 ns maximum step in the skew bench moved single samples by up to 13 ps** and stopped two of 30 samples in the
+  supply ramp, for 1.2 times less CPU. The bench keeps 200 ps. Run: skew, 30 samples at ss_cold, extracted sampler.
+- **Whole-circuit run time, attempts at the simulator settings.** The top bench at the default 400 ps maximum step
+  took 27.9, 30.4 and 25.6 CPU minutes at tt, ss_cold and ff_hot on the schematic, and 35.3, 43.1 and 28.6 minutes
+  with the drawn sampler (the earlier staircase). A 1 ns maximum step, with the supply and references ramped
+  over 200 ns so that the ramp no longer stops the run, gave every word of the 400 ps run at all three corners
+  (431 80 7 352 128 503 159 255 256 384 319 192 501 10 431 80) in 20.9, 23.5 and 18.7 minutes on the schematic,
+  1.3 to 1.4 times faster; the top bench keeps it. A 2 ns maximum step gave the same words at tt and ff_hot but
+  took longer (24.6 and 21.7 minutes), and was stopped at ss_cold. Runs: top at each corner in scratch copies.
 
 ## Drawn comparator
 
