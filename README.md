@@ -23,7 +23,7 @@ switches' signal-dependent injection can reach it.
 |---|---|---|
 | VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
 | VINP, VINN | input | differential input, each side 0.4 to 0.8 V, common mode 0.6 V +- 25 mV |
-| VREFP, VREFN | input | 0.8 V and 0.4 V references; VREFP also holds the top plates while tracking |
+| VREFP, VREFN | input | 0.8 V and 0.4 V references; VREFP also holds the top plates while tracking. Apply them with VDD or after it, never more than 0.3 V above VDD, or the p+ sources on VREFP forward-bias their n-wells |
 | VCM | input | 0.6 V for the input driver's common mode; no switch inside the macro touches it |
 | CLK | input | 60 MHz; may keep running in power-down |
 | PD | input | 1 puts the macro to sleep; it must be 1 while VDD ramps, since it is the controller's only reset |
@@ -36,51 +36,86 @@ edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles
 
 ## Results
 
-Figures come from the schematic with estimated wire loads; nothing is drawn yet, and no figure is from the
-model. They are the figures of `.ci/run` on a clean clone of commit 29b230a with an empty HOME (2026-12-19),
-except power: that run's power deck stopped on a control-language error (fixed since), and the power
-figure is from `signoff sim signoff/twinsar.toml power --corner tt` on the fixed deck. Only SIGNOFF PASS signs a configuration off, and this one is open: the
-rows and parts not built yet stand in signoff/pending.
+The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png, each from
+`make layout-plots`), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
+clkgate and clkbuf are still simulated from the schematic with estimated wire loads, and no figure is from the
+model. The figures are those of `.ci/run` on a clean clone of commit 4f31dd6 with an empty HOME (2026-12-20),
+which ended SIGNOFF PASS for sampler.toml and comparator.toml and SIGNOFF OPEN for twinsar.toml. Only SIGNOFF
+PASS signs a configuration off: the rows and parts of twinsar.toml not built yet stand in signoff/pending.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| sndr (model) | at least 50 dB | | | | not built: the model and its fits |
-| thd_sampled | at most -60 dBc | -83.6 | -76.9 | -81.7 | met |
-| comp_delay | at most 6 ns | 0.45 | 0.90 | 0.32 | met |
-| comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.16 | | | met |
-| wake_error | at most 2 LSB | 0 | 0 | 0 | met |
-| power, at tt | at most 0.9 mW | 0.123 | | | met (VDD 0.113, VREFP 0.007, VREFN 0.003 mW) |
-| pd_current, at ff_hot | at most 10 uA | | | 1.90 | met |
-| function_tt and function | at most 2 LSB | 0 | 0 | 0 | met, 16 words each |
-| bias_startup | at most 500 ns | 60.4 | 67.5 | 54.9 | met |
-| model_match | at most 1 LSB | | | | not built: the model |
-| logic_bench, logic_reset, flow rows | | | | | not built: the controller's bench, reset test and flow |
-| preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.181 | 0.156 | 0.203 | met |
-| offset_spur (stretch, model) | at most -70 dBFS | | | | not built |
+| row | limit | tt | ss_cold | ff_hot | from | state |
+|---|---|---|---|---|---|---|
+| sndr (model) | at least 50 dB | | | | | not built: the model and its fits |
+| thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
+| comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
+| comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.22 | | | extracted comparator | met |
+| wake_error | at most 2 LSB | 0 | 1 | 0 | top bench, drawn cells extracted | met |
+| power, at tt | at most 0.9 mW | 0.131 | | | top bench | met (VDD 0.124, VREFP 0.005, VREFN 0.002 mW) |
+| pd_current, at ff_hot | at most 10 uA | | | 1.91 | pd bench | met |
+| function_tt and function | at most 2 LSB | 0 | 1 | 0 | top bench | met, 16 words each |
+| bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
+| model_match | at most 1 LSB | | | | | not built: the model |
+| logic_bench, logic_reset, flow rows | | | | | | not built: the controller's bench, reset test and flow |
+| preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
+| offset_spur (stretch, model) | at most -70 dBFS | | | | | not built |
 
-The project's own rows, from the same run: every run gave its 16 words (words), samp never rose during the
-decisions (samp_in_decisions), the comparator made no decision of the wrong sign (comp_polarity), hold rose
-380 to 760 ps after the input switches were off and fell 380 to 415 ps before they turned on, measured at the
-DAC's rail-switch gates (hold_after_switches, hold_before_switches), and the input switches opened 670 to
-1060 ps after the top-plate switch (top_plate_first, at least 150 ps).
+At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
+431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
+against their 2 LSB limits. Every other word of the three runs equals its ideal code.
+
+The project's own rows, from the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| words, samp_in_decisions | 16 words, no samp glitch | 16, 0 | every corner |
+| comp_polarity (decisions at held top-plate CM 0.78 to 0.91 V) | no wrong decision | 0 | every corner |
+| hold_after_switches, hold_before_switches | at least 0 ps | 656, 920 ps | ff_hot |
+| top_plate_first | at least 150 ps | 830 ps | ff_hot (also 731 ps in sampler.toml's own timing bench) |
+| dac_weights | at most 0.5 LSB | 0.0039 LSB | ss_cold |
+| dac_settling | at most 6 ns | 4.95 ns | ss_cold |
+| skew, 3 sigma about the mean of 30 samples at ss_cold | within 20 ps | -18.9 ps (sigma 5.9 ps) | ss_cold |
+| power_converting | 14 words in the power window | 14 | tt |
+
+The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner), inside the 0.78 to 0.91 V
+that the comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
+(doc/crossed-corners.md).
 
 Budget items of the SNDR row measured so far, referred to the input (the model that sums them is not built):
 
 | item | measured | run |
 |---|---|---|
 | quantization | 0.451 mV rms | LSB / sqrt(12) |
-| comparator noise | 0.237 mV rms | preamp_noise at ff_hot, an estimate from .noise, divided by the sampler bench's a |
-| sampler distortion | 0.036 mV rms (-76.9 dBc at ss_cold) | sampler bench, worst corner |
+| comparator noise | 0.224 mV rms | preamp_noise at ff_hot, the worst corner (0.189 mV), an estimate from .noise, divided by the sampler bench's a there (0.844) |
+| sampler distortion | 0.029 mV rms (-78.7 dBc at ss_cold) | sampler bench, worst corner |
 | kT/C | 0.091 mV rms | 1.2 pF a side at 85 C, computed |
-| top-plate attenuation a | 0.856 to 0.895 | sampler bench gain_a; the parasitic misses its 0.15 pF budget |
+| top-plate attenuation a | 0.844 to 0.884 | sampler bench gain_a; the parasitic, about 189 fF a side at tt, misses its 0.15 pF budget |
 
-The whole staircase run at tt, as words against their sampled inputs (doc/top_staircase_tt.png, drawn by
-`python3 -m twinsar.plot_top` from the words.txt of that run):
+The whole staircase at tt, as words against their sampled inputs (doc/top_staircase_tt.png, drawn by
+`python3 -m twinsar.plot_top` from the words.txt of a top run at tt on the schematic before the cells were
+drawn; its words equal those of the CI run):
 
 ![staircase](doc/top_staircase_tt.png)
 
-CI time: that `.ci/run` took 2164 s on 8 cores (2068 s on a clean clone of commit 9e4a53a, whose verdict was SIGNOFF OPEN), over the 30 minutes planned, because each whole-circuit bench
-takes 20 to 26 CPU minutes; signoff/pending keeps the miss.
+## Benches
+
+CPU minutes are those of each run in the CI run above (one thread a run; 8 cores).
+
+| bench | rows | runs | CPU minutes a run |
+|---|---|---|---|
+| top | function_tt, function, wake_error, power, words, samp_in_decisions, power_converting | 3 | 37.0, 40.6, 30.6 (tt, ss_cold, ff_hot) |
+| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 7.5 to 8.1 |
+| skew | skew | 30 at ss_cold | 0.8 to 1.5 (36.4 in all) |
+| comp_offset | comp_offset | 30 at tt | 0.3 to 0.4 (11.1 in all) |
+| dac | dac_weights, dac_settling | 3, and 3 for the planted fault | 3.6 to 4.1 |
+| pd | pd_current | 1 | 7.5 |
+| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 1.0 to 1.1 |
+| sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
+| bias | bias_startup | 3 | 0.3 |
+| preamp_noise | preamp_noise | 3 | under 0.1 |
+
+CI time: that `.ci/run` took 2957 s on 8 cores and 217 CPU minutes, over the 30 minutes and 150 CPU minutes
+planned. The three top runs alone take 108 CPU minutes and set the wall time; the attempts to shorten them are in
+the design notes, and signoff/pending keeps the miss.
 
 ## Running it
 
@@ -90,20 +125,26 @@ stands in signoff/pending, which lists what is not met or not built yet.
 
 | command | what it does |
 |---|---|
-| `make top` | builds the co-simulated controller and runs the whole circuit at typical (16 stepped conversions) |
+| `make top` | builds the co-simulated controller and runs the whole circuit at typical (wake-up, 16 stepped conversions, power) |
+| `make layout` | draws the sampler and the comparator into build/gds/ with the kit's PCells |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make crossed` | runs each block's shortest bench at the crossed corners (outside CI; doc/crossed-corners.md) |
+| `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
 
-`.ci/run` installs the Python packages (pytest, numpy) and calls `make check`. It expects ngspice 45
-with vlnggen, Verilator, the IHP SG13G2 kit under $PDK_ROOT and `signoff` as installed on the project's machines.
+`.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
+time. It expects ngspice 45 with vlnggen, Verilator, KLayout's Python module, the IHP SG13G2 kit under
+$PDK_ROOT and `signoff` as installed on the project's machines.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice/ | one leaf cell a file (sampler, cdac, comparator, bias, clkgate, clkbuf) and the levels above (channel, twinsar_core) |
+| layout/ | the klayout.db scripts that draw the sampler and the comparator, and the plot script |
 | rtl/ | the controller and its co-simulation wrapper |
 | benches/ | ngspice decks, one a row, their includes and post scripts |
-| twinsar/ | Python measurement code: FFT metrics, word decoding |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
+| twinsar/ | Python measurement code: FFT metrics, word decoding, the staircase levels, DAC weights |
+| runs/ | configurations of the runs outside CI (crossed corners, PD pulse, delay sweep) |
+| signoff/ | the sign-off configurations (twinsar, and the drawn sampler and comparator), the locked limits copies and the pending list |
 | doc/ | design review record, review status, design notes, plots |
-| tests/ | pytest cases; tests/cases holds the inputs the project wrote |
+| tests/ | pytest cases; tests/cases holds the inputs the project wrote, tests/faults the planted faults |

@@ -8,8 +8,10 @@ These corners stay out of CI. They live in their own configuration, `runs/crosse
 
     make crossed OUT=build/signoff/macro-crossed JOBS=4
 
-which is `signoff run runs/crossed.toml --out build/signoff/macro-crossed -j 4`. The run took 36 CPU minutes
-(9 minutes on 4 cores). All figures are from the schematic with estimated wire loads and no mismatch.
+which is `signoff run runs/crossed.toml --out build/signoff/macro-crossed -j 4`. The figures below are from
+`signoff run runs/crossed.toml --only spec -j 3` on commit 8bf136e, after the clock path was sized for channel
+skew and the dac bench's clock was held low through its supply ramp (801 s on 3 cores). All
+figures are from the schematic with estimated wire loads and no mismatch: this configuration lists no layout.
 
 ## Corners
 
@@ -32,36 +34,37 @@ sampler and reads the held top plates through the array's own attenuation (`dac.
 
 | block | bench, figure | limit | worst | where | best | verdict |
 |---|---|---|---|---|---|---|
-| bias | bias, `settle_ns` | at most 500 ns | 65.9 ns | ss_hot_low | 57.0 ns | met |
-| comparator | comparator, `delay_ns` (0.8 mV) | at most 6 ns | 0.913 ns | ss_cold_rc_bcs | 0.290 ns | met |
+| bias | bias, `settle_ns` | at most 500 ns | 65.7 ns | ss_hot_low | 57.0 ns | met |
+| comparator | comparator, `delay_ns` (0.8 mV) | at most 6 ns | 0.921 ns | ss_cold_rc_bcs | 0.294 ns | met |
 | comparator | comparator, `wrong_decisions` | 0 | 0 | every corner | 0 | met |
-| cdac | dac, `weight_error_lsb` | at most 0.5 LSB | 0.0023 LSB | sf_hot_low | 0.0001 LSB | met |
-| cdac | dac, `settle_ns` (to 0.25 LSB) | at most 6 ns | 4.71 ns | fs_cold_low | 1.51 ns | met |
-| sampler | dac, `sample_error_lsb` | at most 1 LSB | 0.354 LSB | sf_cold_high | 0.006 LSB | met |
-| clkbuf, clkgate, sampler | skew, `skew_ps` (no mismatch) | within 20 ps | -4.68 ps | ss_hot_low | 0.01 ps | met |
+| cdac | dac, `weight_error_lsb` | at most 0.5 LSB | 0.0026 LSB | sf_hot_low | 0.0001 LSB | met |
+| cdac | dac, `settle_ns` (to 0.25 LSB) | at most 6 ns | 4.51 ns | fs_cold_low | 1.80 ns | met |
+| sampler | dac, `sample_error_lsb` | at most 1 LSB | 0.368 LSB | sf_cold_high | 0.037 LSB | met |
+| clkbuf, clkgate, sampler | skew, `skew_ps` (no mismatch) | within 20 ps | 1.31 ps | fs_cold_high | 0.00 ps | met |
 
 Figures at each corner:
 
 | corner | bias settle (ns) | comparator delay (ns) | DAC weight error (LSB) | DAC settle (ns) | sampled level error (LSB) | skew (ps) |
 |---|---|---|---|---|---|---|
-| sf_cold_low | 63.1 | 0.633 | 0.0000 | 3.92 | 0.171 | 0.01 |
-| sf_cold_high | 57.8 | 0.354 | 0.0000 | 1.79 | 0.354 | -0.02 |
-| sf_hot_low | 64.3 | 0.617 | 0.0023 | 1.51 | 0.192 | -0.03 |
-| sf_hot_high | 59.2 | 0.379 | 0.0000 | 2.90 | 0.017 | 0.03 |
-| fs_cold_low | 62.7 | 0.622 | 0.0000 | 4.71 | 0.188 | 0.03 |
-| fs_cold_high | 57.1 | 0.348 | 0.0000 | 2.60 | 0.332 | 0.02 |
-| fs_hot_low | 64.5 | 0.609 | 0.0000 | 2.05 | 0.006 | 0.04 |
-| fs_hot_high | 58.6 | 0.374 | 0.0000 | 2.15 | 0.107 | -0.04 |
-| ss_hot_low | 65.9 | 0.788 | 0.0000 | 2.33 | 0.162 | -4.68 |
-| ff_cold_high | 57.0 | 0.290 | 0.0000 | 3.80 | 0.294 | -0.04 |
-| ss_cold_rc_bcs | 61.0 | 0.913 | 0.0000 | 3.94 | 0.300 | -0.17 |
-| ff_hot_rc_wcs | 61.1 | 0.318 | 0.0000 | 2.23 | 0.165 | -0.05 |
+| sf_cold_low | 63.1 | 0.643 | 0.0002 | 3.22 | 0.118 | 0.05 |
+| sf_cold_high | 57.7 | 0.359 | 0.0003 | 1.80 | 0.368 | -0.04 |
+| sf_hot_low | 64.2 | 0.661 | 0.0026 | 2.37 | 0.286 | -0.03 |
+| sf_hot_high | 59.1 | 0.390 | 0.0002 | 2.80 | 0.084 | 0.04 |
+| fs_cold_low | 62.7 | 0.628 | 0.0001 | 4.51 | 0.185 | -0.04 |
+| fs_cold_high | 57.1 | 0.352 | 0.0002 | 2.61 | 0.332 | 1.31 |
+| fs_hot_low | 64.2 | 0.686 | 0.0005 | 2.08 | 0.037 | 0.00 |
+| fs_hot_high | 58.6 | 0.384 | 0.0001 | 2.15 | 0.065 | 0.01 |
+| ss_hot_low | 65.7 | 0.818 | 0.0001 | 2.34 | 0.179 | -0.96 |
+| ff_cold_high | 57.0 | 0.294 | 0.0002 | 3.19 | 0.328 | -0.01 |
+| ss_cold_rc_bcs | 61.0 | 0.921 | 0.0001 | 3.85 | 0.254 | 0.04 |
+| ff_hot_rc_wcs | 60.9 | 0.331 | 0.0002 | 2.22 | 0.154 | -0.01 |
 
 No block stopped working and no row was missed at a crossed corner, so no case was added to the locked
-configuration. The slowest DAC settling (4.71 ns at fs_cold_low) is closest to its 6 ns budget: there the
-PMOS switches to VREFP are slow and cold at 1.08 V. The -4.68 ps systematic skew at ss_hot_low is the only
-corner where the two sampling edges differ by more than 0.2 ps without mismatch; the skew row at ss_cold with
-mismatch is the binding one.
+configuration. One run of the bench failed before the mend: with the clock running through the supply ramp, the
+dac bench's clock gate let a 0.8 ns samp pulse out at fs_cold_high and ff_cold_high, and its post script refused
+the record. In the macro the clock buffer holds clk_int low in power-down, so the bench now starts its clock on
+rising edge 3, after the ramp. The slowest DAC settling (4.51 ns at fs_cold_low) is closest to its 6 ns budget:
+there the PMOS switches to VREFP are slow and cold at 1.08 V.
 
 ## Whole circuit outside CI
 
@@ -69,5 +72,5 @@ Two whole-circuit runs use `runs/outside.toml`:
 
 | run | command | corner | result | CPU minutes |
 |---|---|---|---|---|
-| PD pulse in mid-conversion, second release | `make pd-pulse` | ss_cold | 9 words, each equal to its ideal code; first words after the second release 0 LSB from their repeats | 29.8 |
-| controller output delay 0, 0.1, 0.2, 0.3 ns | `make delay-sweep` | tt | both victims right at every delay; victim top-plate move 0.28 mV on the other channel's frame edge | 53.1 for four |
+| PD pulse in mid-conversion, second release (before the clock path was resized) | `make pd-pulse` | ss_cold | 9 words, each equal to its ideal code; first words after the second release 0 LSB from their repeats | 29.8 |
+| controller output delay 0, 0.1, 0.2, 0.3 ns (before the clock path was resized) | `make delay-sweep` | tt | both victims right at every delay; victim top-plate move 0.28 mV on the other channel's frame edge | 53.1 for four |

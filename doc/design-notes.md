@@ -163,6 +163,24 @@ folders were scratch folders under build/.
   (431 80 7 352 128 503 159 255 256 384 319 192 501 10 431 80) in 20.9, 23.5 and 18.7 minutes on the schematic,
   1.3 to 1.4 times faster; the top bench keeps it. A 2 ns maximum step gave the same words at tt and ff_hot but
   took longer (24.6 and 21.7 minutes), and was stopped at ss_cold. Runs: top at each corner in scratch copies.
+- **The dac bench refused its record at fs_cold_high and ff_cold_high** (crossed corners): with the clock running
+  through the supply ramp, the clock gate let a 0.8 ns samp pulse out at 28.7 ns, and the post script found three
+  tracks before the first control. In the macro the clock buffer holds clk_int low in power-down, so the bench's
+  clock now starts on rising edge 3, after the ramp; its figures at tt, ss_cold and ff_hot moved by at most
+  0.08 ns of settling. Runs: `signoff run runs/crossed.toml` before and after, and dac at the three corners.
+- **The first word after wake-up at ss_cold came out one code high on the drawn cells.** Level 0 puts bit 4 of
+  channel 0 at 0.5 LSB below its threshold; the first conversion after PD release gave 432 where the same level
+  1.4 us later gave 431, so wake_error and code_error read 1 LSB (limit 2). The same level gave 431 both times on
+  the schematic at ss_cold with either maximum step, and the drawn sampler alone gave exact codes on the earlier
+  staircase.
+  We have not yet found which of the extracted comparator, the resized clock path or the settings moves that
+  decision. Run: `.ci/run` on a clean clone of commit 4f31dd6 (top at ss_cold).
+- **CI took 2957 s and 217 CPU minutes on 8 cores, against 30 minutes and 150 CPU minutes (open).** The three top
+  runs on the drawn cells took 37.0, 40.6 and 30.6 CPU minutes (tt, ss_cold, ff_hot), the skew bench's 30 samples
+  36.4, the sampler bench 23.5, the dac bench 11.8 and its planted fault about 11 more, comp_offset 11.1 and the pd
+  bench 7.5. One whole-circuit run a corner replaced the seven of the first cut (206 of its 224 CPU minutes), and
+  the 1 ns step took a quarter off each top run, but the drawn cells' fingers and coupling capacitors added about
+  as much back. Run: that CI run.
 
 ## Drawn comparator
 

@@ -1,20 +1,30 @@
 # Review status
 
-The plan's design review and its second round are recorded, case by case, in the design review of the plan. This table gives each finding's state today and the run that shows it. Figures are from the schematic with estimated wire loads, from `.ci/run` on a clean clone of commit
-29b230a unless the row names another run.
+The design review of the plan (R1 to R10), its second round (S1 to S3) and the review of the first whole circuit
+(T1 to T7) are recorded case by case in the design review record. This table gives each finding's state today and
+the run that shows it. Unless a row names another run, figures are from `.ci/run` on a clean clone of commit
+4f31dd6 with an empty HOME, where the sampler and the comparator are simulated from their extracted layouts
+(capacitance only) and the other cells from the schematic with estimated wire loads.
 
 | id | finding | shown by | status |
 |---|---|---|---|
-| R1 | samp must not follow the clock during the decisions | top bench: 16 correct words and `samp_glitches = 0` (row samp_in_decisions) | closed: 16 correct words and no samp glitch at tt, ss_cold and ff_hot (top bench in `.ci/run` on commit 29b230a) |
-| R2 | plain TGs fail at ss_cold | sampler bench at every corner (thd_sampled); Ron(vin) sweep at ss_cold in the design notes | closed: sampler bench THD -83.6, -76.9 and -81.7 dBc at tt, ss_cold and ff_hot (same run); Ron 182 to 197 ohm over 0.4 to 0.8 V at ss_cold |
-| R3 | no switch passes 0.6 V at ss_cold | top bench at every corner (function) | closed: 0 LSB at every corner (function, same run) |
-| R4 | clock gating in power-down | pd bench with CLK running (pd_current, `clk_int_mv`); wake bench | closed: 1.90 uA at ff_hot with CLK running, clk_int stays below 0.2 mV (pd bench) |
-| R5 | hold has one owner, break-before-make both ways | sampler bench: rows hold_after_switches, hold_before_switches, top_plate_first | closed: gaps 380 to 760 ps at the three corners, measured at the input switches' gates and the DAC's rail-switch gates (sampler bench) |
-| R6 | bias start-up against the power-down clamp | bias bench: settle from VDD final and from PD falling, every corner; pd bench at ff_hot | closed: 54.9 to 67.5 ns from both events (bias bench, every corner); power-down current as R4 |
-| R7 | latch input common mode at ss_cold | comparator bench at top-plate CM 0.78 and 0.80 V; comp_offset | closed: 0.90 ns at ss_cold, latch input CM 0.845 V; offset sigma 2.16 mV over 30 samples at tt. The tail Vdsat budget line (80 mV) is missed at 90 mV, listed in signoff/pending |
-| R8 | reset and wake-up | every whole-circuit bench starts with PD high; wake bench | closed for the benches: each starts with PD high; wake bench 0 LSB at tt. The logic bench and reset test are not built yet |
-| R9 | SNDR budget | sndr (model) and preamp_noise; the measured budget items are in the README | open: the model is not built; measured items are in the README's budget table |
-| R10 | CI time | `.ci/run` prints its wall time | open: CI prints its wall time; the whole-circuit benches take 20 to 26 CPU minutes each, so CI is over the 30 minutes planned |
-| S1 | two bottom-plate nets a bit | 18 nets and TGs a side in sampler and cdac; top bench (function_tt) | fixed: 18 bottom-plate nets and TGs a side; 16 correct words at tt (function_tt) |
-| S2 | noise missing from the model fit | sndr (model) | not built yet: the rule is listed in signoff/pending (review_s2_model_noise) for the sndr command |
-| S3 | THD read from raw top plates measures the preamp | sampler bench applies each sample's code; a raw-reading run kept as a note | fixed: the sampler bench applies each code; a raw reading at tt gave -72.1 against -83.6 dBc (design notes) |
+| R1 | samp must not follow the clock during the decisions | top bench: 16 words and `samp_glitches = 0` (row samp_in_decisions) | closed: 16 words and no samp glitch at tt, ss_cold and ff_hot |
+| R2 | plain TGs fail at ss_cold | sampler bench at every corner (thd_sampled); Ron(vin) sweep at ss_cold in the design notes | closed: THD -84.2 to -78.7 dBc over the three corners on the extracted sampler; Ron 182 to 197 ohm over 0.4 to 0.8 V at ss_cold (schematic) |
+| R3 | no switch passes 0.6 V at ss_cold | top bench at every corner (function) | closed: at most 1 LSB from the ideal code at every corner (limit 2) |
+| R4 | clock gating in power-down | pd bench with CLK running (pd_current) | closed: 1.91 uA at ff_hot with CLK running |
+| R5 | hold has one owner, break-before-make both ways | sampler bench rows hold_after_switches, hold_before_switches, top_plate_first; sampler_timing in the drawn sampler's own configuration | closed: hold rises 656 to 1280 ps after the switches are off and falls 920 to 1301 ps before they turn on; the switches open 830 to 1656 ps after the top-plate switch |
+| R6 | bias start-up against the power-down clamp | bias bench at every corner; pd bench at ff_hot | closed: 56.0 to 69.0 ns from both events (bias bench, every corner) |
+| R7 | latch input common mode at ss_cold | comparator bench over held top-plate CM 0.78 to 0.90 V; comp_offset | closed: 0.94 ns at ss_cold on the extracted comparator, no wrong decision; offset sigma 2.22 mV over 30 samples at tt. The tail Vdsat budget line (80 mV) is missed at 90 mV, listed in signoff/pending |
+| R8 | reset and wake-up | top bench starts with PD high; PD-pulse run | closed for the benches: wake_error at most 1 LSB at every corner. The logic bench (PD at every clock phase) and the reset test are not built yet |
+| R9 | SNDR budget | sndr (model) and preamp_noise | open: the model is not built; measured items are in the README's budget table |
+| R10 | CI time | `.ci/run` prints its wall and CPU time | open: see T7 |
+| S1 | two bottom-plate nets a bit | 18 nets and TGs a side in sampler and cdac; top bench | fixed: 16 words within 1 LSB at every corner |
+| S2 | noise missing from the model fit | sndr (model) | not built yet: the rule is listed in signoff/pending (review_s2_model_noise) |
+| S3 | THD read from raw top plates measures the preamp | sampler bench applies each sample's code | fixed: the sampler bench applies each code; a raw reading at tt gave -72.1 against -83.6 dBc on the schematic (design notes) |
+| T1 | the DAC returned to mid on the other channel's decision edge | controller: up/dn registers clear on the falling edge while track is high; top bench levels 3 and 6 give the victim 0.5 LSB at that decision; `make delay-sweep` | closed: exact codes for both victims at every corner; the delay sweep at tt (schematic, before the clock path was resized) kept both victims right at 0, 0.1, 0.2 and 0.3 ns, with a 0.28 mV top-plate move at the other channel's frame edge |
+| T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.0039 LSB and slowest settling 4.95 ns (ss_cold); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
+| T3 | skew was read at samp, at tt, on three samples | skew bench, 30 samples at ss_cold on the extracted sampler | closed after the clock path was resized: sigma 5.9 ps, mean plus and minus 3 sigma -18.9 to 16.5 ps (22.3 ps sigma before) |
+| T4 | comparator benches missed the held top-plate CM | top bench prints it; comparator and offset benches held through transistor switches | closed: decisions see 0.810 to 0.884 V in the whole circuit; the comparator bench covers 0.784 to 0.909 V |
+| T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
+| T6 | wake-up only from power-up | `make pd-pulse` at ss_cold | closed for the whole circuit: 9 words at their ideal codes, 0 LSB after the second release (schematic, before the clock path was resized); the logic bench is not built yet |
+| T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: the top bench takes 31 to 41 CPU minutes a corner on the drawn cells and CI stays over its 30 minutes and 150 CPU minutes (README, signoff/pending) |
