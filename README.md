@@ -39,7 +39,7 @@ edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles
 The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png, each from
 `make layout-plots`), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
 clkgate and clkbuf are still simulated from the schematic with estimated wire loads, and no figure is from the
-model. The figures are those of `.ci/run` on a clean clone of commit 4f31dd6 with an empty HOME (2026-12-20),
+model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
 which ended SIGNOFF PASS for sampler.toml and comparator.toml and SIGNOFF OPEN for twinsar.toml. Only SIGNOFF
 PASS signs a configuration off: the rows and parts of twinsar.toml not built yet stand in signoff/pending.
 
@@ -71,8 +71,8 @@ The project's own rows, from the same run:
 | comp_polarity (decisions at held top-plate CM 0.78 to 0.91 V) | no wrong decision | 0 | every corner |
 | hold_after_switches, hold_before_switches | at least 0 ps | 656, 920 ps | ff_hot |
 | top_plate_first | at least 150 ps | 830 ps | ff_hot (also 731 ps in sampler.toml's own timing bench) |
-| dac_weights | at most 0.5 LSB | 0.0039 LSB | ss_cold |
-| dac_settling | at most 6 ns | 4.95 ns | ss_cold |
+| dac_weights | at most 0.5 LSB | 0.004 LSB | ss_cold |
+| dac_settling | at most 6 ns | 5.03 ns | ss_cold |
 | skew, 3 sigma about the mean of 30 samples at ss_cold | within 20 ps | -18.9 ps (sigma 5.9 ps) | ss_cold |
 | power_converting | 14 words in the power window | 14 | tt |
 
@@ -98,7 +98,8 @@ drawn; its words equal those of the CI run):
 
 ## Benches
 
-CPU minutes are those of each run in the CI run above (one thread a run; 8 cores).
+CPU minutes are those of each run in the CI run on a clean clone of commit 4f31dd6 (one thread a run; 8 cores),
+whose figures equal those above but for the dac bench, whose clock start changed after it.
 
 | bench | rows | runs | CPU minutes a run |
 |---|---|---|---|
@@ -113,8 +114,9 @@ CPU minutes are those of each run in the CI run above (one thread a run; 8 cores
 | bias | bias_startup | 3 | 0.3 |
 | preamp_noise | preamp_noise | 3 | under 0.1 |
 
-CI time: that `.ci/run` took 2957 s on 8 cores and 217 CPU minutes, over the 30 minutes and 150 CPU minutes
-planned. The three top runs alone take 108 CPU minutes and set the wall time; the attempts to shorten them are in
+CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
+217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of
+wall time, close to the 120 minutes that CI has. The three top runs alone take 108 CPU minutes and set the wall time; the attempts to shorten them are in
 the design notes, and signoff/pending keeps the miss.
 
 ## Running it

@@ -180,7 +180,8 @@ folders were scratch folders under build/.
   36.4, the sampler bench 23.5, the dac bench 11.8 and its planted fault about 11 more, comp_offset 11.1 and the pd
   bench 7.5. One whole-circuit run a corner replaced the seven of the first cut (206 of its 224 CPU minutes), and
   the 1 ns step took a quarter off each top run, but the drawn cells' fingers and coupling capacitors added about
-  as much back. Run: that CI run.
+  as much back. Run: that CI run. The CI run of commit f5176f5, with the dac bench's clock mended, took 3050 s and
+  220 CPU minutes.
 
 ## Drawn comparator
 

@@ -3,7 +3,7 @@
 The design review of the plan (R1 to R10), its second round (S1 to S3) and the review of the first whole circuit
 (T1 to T7) are recorded case by case in the design review record. This table gives each finding's state today and
 the run that shows it. Unless a row names another run, figures are from `.ci/run` on a clean clone of commit
-4f31dd6 with an empty HOME, where the sampler and the comparator are simulated from their extracted layouts
+f5176f5 with an empty HOME, where the sampler and the comparator are simulated from their extracted layouts
 (capacitance only) and the other cells from the schematic with estimated wire loads.
 
 | id | finding | shown by | status |
@@ -22,7 +22,7 @@ the run that shows it. Unless a row names another run, figures are from `.ci/run
 | S2 | noise missing from the model fit | sndr (model) | not built yet: the rule is listed in signoff/pending (review_s2_model_noise) |
 | S3 | THD read from raw top plates measures the preamp | sampler bench applies each sample's code | fixed: the sampler bench applies each code; a raw reading at tt gave -72.1 against -83.6 dBc on the schematic (design notes) |
 | T1 | the DAC returned to mid on the other channel's decision edge | controller: up/dn registers clear on the falling edge while track is high; top bench levels 3 and 6 give the victim 0.5 LSB at that decision; `make delay-sweep` | closed: exact codes for both victims at every corner; the delay sweep at tt (schematic, before the clock path was resized) kept both victims right at 0, 0.1, 0.2 and 0.3 ns, with a 0.28 mV top-plate move at the other channel's frame edge |
-| T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.0039 LSB and slowest settling 4.95 ns (ss_cold); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
+| T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.004 LSB and slowest settling 5.03 ns (ss_cold); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
 | T3 | skew was read at samp, at tt, on three samples | skew bench, 30 samples at ss_cold on the extracted sampler | closed after the clock path was resized: sigma 5.9 ps, mean plus and minus 3 sigma -18.9 to 16.5 ps (22.3 ps sigma before) |
 | T4 | comparator benches missed the held top-plate CM | top bench prints it; comparator and offset benches held through transistor switches | closed: decisions see 0.810 to 0.884 V in the whole circuit; the comparator bench covers 0.784 to 0.909 V |
 | T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
