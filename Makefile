@@ -39,12 +39,19 @@ levels:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the whole-circuit runs start at once; their outputs stay whole.
+SIGNOFF_RUNS := $(patsubst signoff/%.toml,signoff-%,$(CONFIGS))
+JOBS_twinsar ?= $(shell nproc)
+JOBS_sampler ?= 2
+JOBS_comparator ?= 2
+
+.PHONY: $(SIGNOFF_RUNS)
 signoff: cosim layout
-	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
-	done; \
+	@status=0; $(MAKE) --no-print-directory -k -j 3 -O $(SIGNOFF_RUNS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml -j $(or $(JOBS_$*),2)
 
 check: pytest signoff
 

@@ -1,10 +1,11 @@
 twinsar power-down current with the clock running
 
-* PD stays high through the whole run; the supply current is averaged after the first microsecond.
+* PD stays high through the whole run; the supply current is averaged over 15 whole clock cycles after the first
+* microsecond.
 .param t_pd = 3u
 .include benches/macro.inc
 .param t_from = 1u
-.param t_to = 2u
+.param t_to = {t_from + 15*tclk}
 .csparam t_from = {t_from}
 .csparam t_to = {t_to}
 
@@ -13,7 +14,7 @@ vinp vinp_src 0 {vcm + 0.1}
 vinn vinn_src 0 {vcm - 0.1}
 
 .save v(vdd) i(vsupply) i(vvrefp) i(vvrefn) v(clk_int)
-.tran 100p {t_to} 0 400p
+.tran 100p {t_to} 0 1n
 
 .control
 run
