@@ -162,7 +162,8 @@ ccmp cmp 0 10f
 .options method=gear reltol=1e-3
 .save v(xchannel.topp) v(xchannel.topn) v(xchannel.samp) v(up7) v(up6) v(up5) v(up4) v(up3) v(up2) v(up1) v(up0)
 + v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
-.tran 50p {t_end} 0 100p
+* A 200 ps maximum step gave the 100 ps step's weights and a settling time 0.03 ns longer at ss_cold, in half the time
+.tran 50p {t_end} 0 200p
 
 .control
 run
