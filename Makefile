@@ -13,6 +13,7 @@ all: cosim layout
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/logic.mk
 
 # MAIN JOB
 top: cosim
