@@ -45,7 +45,12 @@ for value in "$setup" "$hold" "$antennas" "$drc"; do
     exit 1
   fi
 done
-sed -n '/report_power/,$p; /^Total /p' "$work/report.log" | grep -E '^(Group|Sequential|Combinational|Clock|Macro|Pad|Total)' || true
+# POWER
+# Typical corner, default activity: an estimate, reported apart from the analog power.
+power=$(awk '$1 == "Total" && NF == 6 { printf "%.3f", $5 * 1e3 }' "$work/report.log")
+[ -n "$power" ] || { echo "flow: no power report (build/flow/report.log)" >&2; exit 1; }
+grep -E '^(Sequential|Combinational|Clock) ' "$work/report.log"
+echo "power_mw = $power"
 echo "routing_drc = $drc"
 echo "antenna_violations = $antennas"
 echo "setup_slack_ns = $setup"

@@ -226,3 +226,15 @@ folders were scratch folders under build/.
   120 um top-plate switch, 12.9 fF of it to VREFP, so it scales with the switch. The attenuation a falls from 0.878
   on the schematic to 0.865 at tt (sampler bench on the extracted cell); the top-plate parasitic budget line stays
   open.
+
+## Controller bench, reset test and flow
+
+- **Every check of the logic bench failed as unknown while the outputs were 0.** Icarus 13 returns 1 for
+  `$isunknown` of a concatenation of known signals. The bench tests each output alone. Run: the logic bench
+  against a scratch stand-in of the model's interface (24,510 failures before, 0 after).
+- **The controller stayed unknown with PD high from time 0.** A variable's initial value raises no edge, so the
+  synchronizer's asynchronous set never fired in simulation. The bench holds PD unknown for 1 ns, as a supply
+  ramp would, then raises it. Run: the same scratch bench.
+- **Global placement took 258 CPU seconds on 387 cells.** OpenMP threads spun while they waited. flow/run.sh
+  sets OMP_WAIT_POLICY=passive, and the whole flow fell from 6.9 to 2.6 CPU minutes with the same layout and
+  slack. Runs: flow/run.sh twice (setup slack 1.057 ns, hold slack 0.087 ns, no violations, both times).
