@@ -2,8 +2,8 @@ import os
 
 import pya
 
-# run as: klayout -zz -r layout/plot.py -rd gds=build/gds/CELL.gds -rd png=doc/CELL_layout.png
-LONG_SIDE = 1600  # pixels
+# run as: klayout -zz -r layout/plot.py -rd gds=build/gds/CELL.gds -rd png=doc/CELL_layout.png [-rd pixels=N]
+LONG_SIDE = int(globals().get("pixels", 1600))
 view = pya.LayoutView()
 view.load_layout(gds, 0)  # noqa: F821 (set by -rd)
 view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))

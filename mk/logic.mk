@@ -5,7 +5,7 @@ LOGIC_DIR := $(or $(SIGNOFF_DIR),build/logic)
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
 LOGIC_PARAMS := tests/cases/ideal_params.txt
 
-.PHONY: logic logic-reset logic-bench flow
+.PHONY: logic logic-reset logic-bench flow flow-plot
 
 logic: logic-reset logic-bench
 
@@ -23,3 +23,9 @@ logic-bench:
 # The stock OpenROAD flow, in build/flow.
 flow:
 	flow/run.sh
+
+# plot of the routed controller for the documents, rebuilt by hand after `make flow`
+FLOW_GDS := build/flow/results/ihp-sg13g2/twinsar_ctrl/base/6_final.gds
+
+flow-plot: $(FLOW_GDS) layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$(FLOW_GDS) -rd png=doc/ctrl_layout.png -rd pixels=700
