@@ -32,7 +32,8 @@ def main():
 
     # sampled differential input, volts
     sampled = [level + value / a for level, value in zip(stimulus.levels(), residual)]
-    figures = analyse(sampled, n_harmonics=5, count=stimulus.SAMPLES)
+    cycles = round(stimulus.FREQUENCY * stimulus.SAMPLES * stimulus.PERIOD)
+    figures = analyse(sampled, stimulus.SAMPLES, cycles, n_harmonics=5)
     print(f"thd_dbc = {figures['thd_dbc']:.2f}")
     print(f"sndr_db = {figures['sndr_db']:.2f}")
     print(f"residual_max_lsb = {max(abs(residual)) / a / stimulus.LSB:.3f}")
