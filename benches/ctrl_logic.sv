@@ -3,7 +3,7 @@
 
 module ctrl_logic;
 
-  // The model runs with an ideal converter's parameters (tests/cases/ideal_params.txt: no noise, offset,
+  // The model runs with an ideal converter's parameters (tests/cases/logic_ideal.params: no noise, offset,
   // skew or distortion, exact binary weights), so each word's expected code is exact: each input level
   // sits at the centre of its code, and holds from 3.5 cycles before its sampling edge to 2.5 after it.
   //

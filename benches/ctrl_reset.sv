@@ -90,7 +90,7 @@ module ctrl_reset;
         #0.001 check("falling edge");
       end
     end
-    $display("checks = %0d", checks);
+    $display("reset_checks = %0d", checks);
     $display("unknown_outputs = %0d", $countones(ever_unknown));
     $finish;
   end

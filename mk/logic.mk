@@ -3,7 +3,7 @@
 # ideal converter's parameters. Each compiles afresh, so a patched copy of the controller is always the one run.
 LOGIC_DIR := $(or $(SIGNOFF_DIR),build/logic)
 IVERILOG := iverilog -g2012 -Wall -Wno-timescale
-LOGIC_PARAMS := tests/cases/ideal_params.txt
+LOGIC_PARAMS := tests/cases/logic_ideal.params
 
 .PHONY: logic logic-reset logic-bench flow flow-plot
 
