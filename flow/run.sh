@@ -1,6 +1,4 @@
 #!/usr/bin/env bash
-# The stock OpenROAD flow on the controller, then its slack at the slow and fast corners and its violations.
-# The flow's `make lvs` fails as installed, so the script stops at `finish` and runs no LVS.
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
@@ -13,6 +11,7 @@ done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts at FLOW_HOME" >&2; exit 1; }
 
 # FLOW
+# The flow's `make lvs` fails as installed, so the script stops at `finish` and runs no LVS.
 # OpenMP threads sleep while they wait: spinning tripled global placement's CPU time on this small block.
 export OMP_WAIT_POLICY=passive
 rm -rf "$work"
@@ -45,6 +44,7 @@ for value in "$setup" "$hold" "$antennas" "$drc"; do
     exit 1
   fi
 done
+
 # POWER
 # Typical corner, default activity: an estimate, reported apart from the analog power.
 power=$(awk '$1 == "Total" && NF == 6 { printf "%.3f", $5 * 1e3 }' "$work/report.log")

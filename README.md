@@ -55,7 +55,10 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 | function_tt and function | at most 2 LSB | 0 | 1 | 0 | top bench | met, 16 words each |
 | bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
 | model_match | at most 1 LSB | | | | | not built: the model |
-| logic_bench, logic_reset, flow rows | | | | | | not built: the controller's bench, reset test and flow |
+| logic_bench | no failure | 0 | | | logic bench (Icarus, model with an ideal converter's parameters) | met: 1,753 words over 193 wakes |
+| logic_reset | no unknown output | 0 | | | reset test (Icarus, registers starting unknown) | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.057, 0.087 | | | stock OpenROAD flow, worst of its slow and fast corners, 5 % derate | met |
+| flow_violations | none | 0 | | | the same flow: routing DRC and antenna | met |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
 | offset_spur (stretch, model) | at most -70 dBFS | | | | | not built |
 
@@ -113,6 +116,8 @@ whose figures equal those above but for the dac bench, whose clock start changed
 | sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
 | bias | bias_startup | 3 | 0.3 |
 | preamp_noise | preamp_noise | 3 | under 0.1 |
+| logic | logic_bench, logic_reset | 1 | under 0.1 |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.6 |
 
 CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
 217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of
@@ -131,6 +136,8 @@ stands in signoff/pending, which lists what is not met or not built yet.
 | `make layout` | draws the sampler and the comparator into build/gds/ with the kit's PCells |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI; doc/crossed-corners.md) |
+| `make logic` | the controller's reset test and its logic bench around the model, in Icarus |
+| `make flow` | the stock OpenROAD flow on the controller into build/flow/, then its slack, violations and power |
 | `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
 
 `.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
@@ -144,6 +151,7 @@ $PDK_ROOT and `signoff` as installed on the project's machines.
 | spice/ | one leaf cell a file (sampler, cdac, comparator, bias, clkgate, clkbuf) and the levels above (channel, twinsar_core) |
 | layout/ | the klayout.db scripts that draw the sampler and the comparator, and the plot script |
 | rtl/ | the controller and its co-simulation wrapper |
+| flow/ | the controller's flow script, its ORFS configuration, SDC and report script |
 | benches/ | ngspice decks, one a row, their includes and post scripts |
 | twinsar/ | Python measurement code: FFT metrics, word decoding, the staircase levels, DAC weights |
 | runs/ | configurations of the runs outside CI (crossed corners, PD pulse, delay sweep) |
