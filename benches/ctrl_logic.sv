@@ -21,7 +21,7 @@ module ctrl_logic;
   localparam int  PHASES = 16;
   localparam int  FRAME = 12;
   localparam int  SHOWN = 20;           // failures printed in full
-  localparam int  SWEEP_WORDS = 520;    // every code once, then eight levels beyond full scale
+  localparam int  SWEEP_WORDS = 520;    // every code once, then eight levels at full scale and beside zero
   localparam int  SHORT_WORDS = 5;      // words of each short wake
 
   logic       clk = 1'b0;
@@ -156,7 +156,7 @@ module ctrl_logic;
     #1 pd = 1'b1;
     repeat (10) @(posedge clk);
 
-    // SWEEP: every code once in a shuffled order, then levels beyond full scale.
+    // SWEEP: every code once in a shuffled order, then levels at and beyond full scale and beside zero.
     foreach (order[code]) order[code] = code;
     for (int code = 511; code > 0; code--) begin
       other = $unsigned($random(seed)) % (code + 1);
@@ -174,6 +174,7 @@ module ctrl_logic;
     levels.push_back(-0.5 * LSB);
     levels.push_back(0.4 - 0.5 * LSB);
     levels.push_back(-0.4 + 0.5 * LSB);
+    if (levels.size() != SWEEP_WORDS) $fatal(1, "sweep of %0d levels", levels.size());
     release_pd(0);
     do @counted; while (edges < FIRST_WORD + 6 * (levels.size() - 1));
 
@@ -189,7 +190,7 @@ module ctrl_logic;
     @(negedge clk);
 
     // The sweep's words, and five or more of each of the 192 wakes.
-    if (words_checked < 512 + 8 + 192 * SHORT_WORDS)
+    if (words_checked < SWEEP_WORDS + FRAME * PHASES * SHORT_WORDS)
       fail($sformatf("only %0d words checked", words_checked));
     $display("wakes = %0d", wake);
     $display("words = %0d", words_checked);

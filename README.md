@@ -68,7 +68,7 @@ against their 2 LSB limits. Every other word of the three runs equals its ideal 
 
 The logic and flow rows are from `signoff sim signoff/twinsar.toml logic` and `signoff sim signoff/twinsar.toml flow`
 on commit 8f35ba1, not from the CI run. The logic bench drives the real-number model, with an ideal converter's
-parameters, through every code, eight levels at and beyond full scale, and 192 power-down pulses raised at each
+parameters, through every code, eight levels at and beyond full scale and beside zero, and 192 power-down pulses raised at each
 of the 12 frame positions and released at 16 clock phases. The routed controller (doc/ctrl_layout.png, from
 `make flow-plot`) is 170 x 170 um with its power rings, 9,322 um2 of cells at 52 % utilization. The same flow
 estimates its power at 0.450 mW at the typical corner with the tool's default activity, 72 % of it inside the
