@@ -66,8 +66,8 @@ At ss_cold the first word after power-down release came out one code high (432 f
 431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
 against their 2 LSB limits. Every other word of the three runs equals its ideal code.
 
-The logic and flow rows are from `signoff sim signoff/twinsar.toml logic` and `signoff sim signoff/twinsar.toml flow`
-on commit 8f35ba1, not from the CI run. The logic bench drives the real-number model, with an ideal converter's
+The logic rows are from `signoff sim signoff/twinsar.toml logic` on commit 95e8c2e and the flow rows from
+`signoff sim signoff/twinsar.toml flow` on commit 8f35ba1 (the flow's files are the same in both), not from the CI run. The logic bench drives the real-number model, with an ideal converter's
 parameters, through every code, eight levels at and beyond full scale and beside zero, and 192 power-down pulses raised at each
 of the 12 frame positions and released at 16 clock phases. The routed controller (doc/ctrl_layout.png, from
 `make flow-plot`) is 170 x 170 um with its power rings, 9,322 um2 of cells at 52 % utilization. The same flow
@@ -124,7 +124,7 @@ whose figures equal those above but for the dac bench, whose clock start changed
 | sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
 | bias | bias_startup | 3 | 0.3 |
 | preamp_noise | preamp_noise | 3 | under 0.1 |
-| logic | logic_bench, logic_reset | 1 | under 0.1 (signoff sim on commit 8f35ba1, not CI) |
+| logic | logic_bench, logic_reset | 1 | under 0.1 (signoff sim on commit 95e8c2e, not CI) |
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.0 (signoff sim on commit 8f35ba1, not CI) |
 
 CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
