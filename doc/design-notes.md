@@ -182,6 +182,18 @@ folders were scratch folders under build/.
   the 1 ns step took a quarter off each top run, but the drawn cells' fingers and coupling capacitors added about
   as much back. Run: that CI run. The CI run of commit f5176f5, with the dac bench's clock mended, took 3050 s and
   220 CPU minutes.
+- **CI time, second round of attempts, with the model, logic and flow added.**
+  - `chgtol=1e-13` on the drawn cells ran the top bench 1.9 times faster at tt and ff_hot, but it moved a word at
+    tt (code_error 1 LSB against 0) and stopped at ss_cold with 'timestep too small' at 1.405 us, 1.3 ns after a
+    rising edge while the comparators regenerate. Not adopted. Runs: top at each corner in a scratch copy.
+  - A 400 ps maximum step in the skew bench moved single samples by 2 to 8 ps, stopped one of four samples in the
+    supply ramp and saved no time. Not adopted. Run: skew at ss_cold, 4 samples, 200 and 400 ps.
+  - A 200 ps maximum step in the dac bench gave the same weights (worst 0.004 LSB) and 5.061 ns of settling at
+    ss_cold against 5.03 ns at 100 ps, in half the time. Adopted. Run: dac at ss_cold in a scratch copy.
+  - The pd bench now averages 15 whole clock cycles after the first microsecond with a 1 ns step, in place of
+    60 cycles at 400 ps: 1.91 uA at ff_hot as before. Run: pd at ff_hot.
+  - `make check` runs the three configurations side by side, so that the drawn cells' configurations no longer
+    wait for the whole circuit.
 
 ## Drawn comparator
 
