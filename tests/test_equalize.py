@@ -68,3 +68,20 @@ def test_garbled_record_fails():
         equalize((np.arange(SIZE) % 2), bad)
     with pytest.raises(RecordError, match="not one record"):
         equalize(np.arange(SIZE) % 2, words[:-1])
+
+
+@pytest.mark.parametrize("first", [0, 1])
+def test_equalizer_read_on_one_record_applies_to_another(first):
+    from twinsar.equalize import Equalizer
+
+    channels, words, ideal = record(first, (1.0, 0.97), (0.0, 2.5))
+    equalizer = Equalizer(channels, words)
+    later_channels, later_words, later_ideal = record(first, (1.0, 0.97), (0.0, 2.5))
+    later_words = later_words[::-1]  # another record: the same sine backwards
+    later_ideal = later_ideal[::-1]
+    later_channels = later_channels[::-1]
+    equalized = equalizer.apply(later_channels, later_words)
+    ones = later_channels == 1
+    fit = np.polyfit(later_ideal[ones], equalized[ones], 1)
+    assert fit[0] == pytest.approx(1.0, rel=GAIN_TOLERANCE)
+    assert fit[1] == pytest.approx(0.0, abs=OFFSET_TOLERANCE)

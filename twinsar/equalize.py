@@ -7,12 +7,8 @@ from twinsar.metrics import RecordError
 MINIMUM_PER_CHANNEL = 64
 
 
-def equalize(channels, values):
-    """The record with each channel's mean and mean absolute value about its mean set to channel 0's.
-
-    `channels` holds 0 or 1 for each word, alternating; `values` the words in any linear unit. The output is
-    fractional (floats): the equalizer keeps the bits that its scaling brings below one LSB.
-    """
+def _checked(channels, values):
+    """Channels and values of an alternating two-channel record, as float arrays."""
     try:
         channels = np.asarray(channels, dtype=float)
         values = np.asarray(values, dtype=float)
@@ -31,13 +27,33 @@ def equalize(channels, values):
         raise RecordError(f"the channels do not alternate at word {place}")
     if channels.size < 2 * MINIMUM_PER_CHANNEL:
         raise RecordError(f"{channels.size} words, at least {2 * MINIMUM_PER_CHANNEL} needed")
+    return channels, values
 
-    reference = values[channels == 0]
-    other = values[channels == 1]
-    mean_0, mean_1 = reference.mean(), other.mean()
-    spread_0, spread_1 = np.abs(reference - mean_0).mean(), np.abs(other - mean_1).mean()
-    if spread_0 <= 0.0 or spread_1 <= 0.0:
-        raise RecordError("a channel's words do not move: no gain to align")
-    equalized = values.copy()
-    equalized[channels == 1] = (other - mean_1) * (spread_0 / spread_1) + mean_0
-    return equalized
+
+class Equalizer:
+    """Each channel's mean and mean absolute value about its mean, as read from one record."""
+
+    def __init__(self, channels, values):
+        channels, values = _checked(channels, values)
+        self.means, self.spreads = [], []
+        for channel in (0, 1):
+            own = values[channels == channel]
+            self.means.append(float(own.mean()))
+            self.spreads.append(float(np.abs(own - own.mean()).mean()))
+        if min(self.spreads) <= 0.0:
+            raise RecordError("a channel's words do not move: no gain to align")
+
+    def apply(self, channels, values):
+        """The record with channel 1 moved onto channel 0's mean and mean absolute value.
+
+        The output is fractional (floats): the equalizer keeps the bits that its scaling brings below one LSB."""
+        channels, values = _checked(channels, values)
+        equalized = values.copy()
+        ones = channels == 1
+        equalized[ones] = (values[ones] - self.means[1]) * (self.spreads[0] / self.spreads[1]) + self.means[0]
+        return equalized
+
+
+def equalize(channels, values):
+    """The record equalized with its own means and mean absolute values."""
+    return Equalizer(channels, values).apply(channels, values)
