@@ -1,11 +1,14 @@
 """Words, wake-up error, analog power and top-plate range of the whole-circuit run."""
 
 import os
+import pathlib
 import sys
 
 sys.path.insert(0, os.getcwd())
 
+from twinsar.fit import FitError, fit, params_text  # noqa: E402
 from twinsar.metrics import RecordError  # noqa: E402
+from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
 from twinsar.words import (decode, ideal_code, read_table, staircase_error, top_plate_range,  # noqa: E402
                            wake_error, window_average)
 
@@ -55,7 +58,61 @@ def main():
     print(f"topcm_max_v = {highest:.4f}")
 
     # MODEL AGREEMENT
-    # The real-number model's codes for the same sampled inputs are compared here once the model exists.
+    print(f"model_diff_lsb = {model_difference(words)}")
+
+
+def run_header(folder):
+    """The run's header: the lines of its run.sp above the deck's first .include of cells.spice.
+
+    Stand-in for a tool defect: a deck's post gets SIGNOFF_HEADER in its environment, but for a deck bench
+    that file does not exist; signoff writes the same lines at the top of run.sp (pending: tool_post_header)."""
+    lines = []
+    for line in (folder / "run.sp").read_text().splitlines():
+        if line.split()[:2] == [".include", "cells.spice"]:
+            break
+        lines.append(line)
+    else:
+        raise RecordError(f"{folder / 'run.sp'} has no .include cells.spice")
+    if not any(line.startswith(".lib") for line in lines) or not any(line.startswith(".temp") for line in lines):
+        raise RecordError(f"{folder / 'run.sp'}: no model or temperature lines above .include cells.spice")
+    path = folder / "model_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def model_difference(words):
+    """Worst code difference of the model, fitted at this corner, on the words' inputs in the same order.
+
+    The transient has no noise, so the model runs here with its noise terms at zero."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if not os.path.isfile(header):
+        header = run_header(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not os.path.isfile(netlist):
+        netlist = folder / "cells.spice"
+    try:
+        params, _, cpu = fit(folder / "model_fit", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+        for name in list(params):
+            if name.startswith(("noise_", "ktc_")):
+                params[name] = 0.0
+        params_path = folder / "model_agreement.params"
+        params_path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
+        levels = folder / "model_levels.txt"
+        levels.write_text("".join(f"{word.vin:.9g}\n" for word in words))
+        rows, _ = run_model(build(folder), params_path, 1, folder / "model_words.txt", len(words),
+                            [f"+levels={levels}"])
+    except (FitError, ModelError) as error:
+        raise RecordError(f"model agreement: {error}") from None
+    worst = 0
+    for number, (word, (channel, code)) in enumerate(zip(words, rows)):
+        if channel != word.channel:
+            raise RecordError(f"model word {number} is from channel {channel}, the circuit's from {word.channel}")
+        print(f"word {number:2d}: circuit {word.code:3d} model {code:3d}")
+        worst = max(worst, abs(int(code) - word.code))
+    for name, seconds in cpu.items():
+        print(f"model_fit_{name}_cpu_s = {seconds:.1f}")
+    return worst
 
 
 if __name__ == "__main__":
