@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 OUT ?= build/signoff
 JOBS ?= 3
 
-.PHONY: all top test check signoff pytest clean crossed pd-pulse delay-sweep levels
+.PHONY: all top model test check signoff pytest clean crossed pd-pulse delay-sweep levels
 
 all: cosim layout
 
@@ -17,6 +17,11 @@ include mk/layout.mk
 # MAIN JOB
 top: cosim
 	signoff sim signoff/twinsar.toml top --corner tt
+
+# REAL-NUMBER MODEL
+# Fits at the corner and sample, then the model in Icarus; --samples 1 is refused, so two samples.
+model: layout
+	signoff sim signoff/twinsar.toml model --corner tt --samples 2 -j 2 --out $(OUT)/model
 
 # RUNS OUTSIDE CI
 # Their results are recorded in doc/crossed-corners.md and the design notes.

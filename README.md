@@ -38,14 +38,14 @@ edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles
 
 The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png, each from
 `make layout-plots`), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
-clkgate and clkbuf are still simulated from the schematic with estimated wire loads, and no figure is from the
-model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
+clkgate and clkbuf are still simulated from the schematic with estimated wire loads. Only the sndr and
+offset_spur rows are from the real-number model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
 which ended SIGNOFF PASS for sampler.toml and comparator.toml and SIGNOFF OPEN for twinsar.toml. Only SIGNOFF
 PASS signs a configuration off: the rows and parts of twinsar.toml not built yet stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr (model) | at least 50 dB | | | | | not built: the model and its fits |
+| sndr (model) | at least 50 dB | 54.09, 53.88 | 53.10, 52.81 | 53.56, 53.58 | model bench, 2 mismatch samples a corner | met on the samples run |
 | thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
 | comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
 | comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.22 | | | extracted comparator | met |
@@ -57,7 +57,15 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 | model_match | at most 1 LSB | | | | | not built: the model |
 | logic_bench, logic_reset, flow rows | | | | | | not built: the controller's bench, reset test and flow |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
-| offset_spur (stretch, model) | at most -70 dBFS | | | | | not built |
+| offset_spur (stretch, model) | at most -70 dBFS | -95.8, -89.1 | -84.3, -95.1 | -103.4, -91.0 | model bench, after equalization | met on the samples run |
+
+The sndr and offset_spur figures are not from that CI run: they are samples 1 and 2 of `signoff sim
+signoff/twinsar.toml model --samples 2` at each corner on the model's branch (2026-12-20), two of the three
+mismatch samples that the rows ask for. Each run fits the model at its corner and sample from short runs of the
+circuit (the sampler and comparator extracted), then runs 8192 words of the -1 dBFS sine through the model and
+the real controller in Icarus; the equalizer reads its offsets and gains from the first 4096 words and the FFT
+measures the second 4096. Before equalization the SNDR is 37.1 to 53.8 dB and the fs/2 spur -38.2 to
+-67.2 dBFS, set by the comparators' offsets.
 
 At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
 431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
@@ -80,7 +88,8 @@ The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner
 that the comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
 (doc/crossed-corners.md).
 
-Budget items of the SNDR row measured so far, referred to the input (the model that sums them is not built):
+Budget items of the SNDR row, referred to the input; the model bench prints its own at each corner and sample
+(comparator noise 0.158 to 0.227 mV and kT/C 0.076 to 0.105 mV, both estimates, over the runs above):
 
 | item | measured | run |
 |---|---|---|
@@ -113,6 +122,7 @@ whose figures equal those above but for the dac bench, whose clock start changed
 | sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
 | bias | bias_startup | 3 | 0.3 |
 | preamp_noise | preamp_noise | 3 | under 0.1 |
+| model (its own signoff sim runs, not CI) | sndr, offset_spur | 9, and 9 for the planted fault | 2.1 to 2.5, of which the fits 2.0 to 2.4 |
 
 CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
 217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of
@@ -130,11 +140,12 @@ stands in signoff/pending, which lists what is not met or not built yet.
 | `make top` | builds the co-simulated controller and runs the whole circuit at typical (wake-up, 16 stepped conversions, power) |
 | `make layout` | draws the sampler and the comparator into build/gds/ with the kit's PCells |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make model` | fits and runs the real-number model at typical, two mismatch samples (sndr and offset_spur) |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI; doc/crossed-corners.md) |
 | `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
 
 `.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
-time. It expects ngspice 45 with vlnggen, Verilator, KLayout's Python module, the IHP SG13G2 kit under
+time. It expects ngspice 45 with vlnggen, Verilator, Icarus Verilog (the model), KLayout's Python module, the IHP SG13G2 kit under
 $PDK_ROOT and `signoff` as installed on the project's machines.
 
 ## Layout of the repository

@@ -226,3 +226,35 @@ folders were scratch folders under build/.
   120 um top-plate switch, 12.9 fF of it to VREFP, so it scales with the switch. The attenuation a falls from 0.878
   on the schematic to 0.865 at tt (sampler bench on the extracted cell); the top-plate parasitic budget line stays
   open.
+
+## Real-number model and its fits
+
+The runs below are the model bench, `signoff sim signoff/twinsar.toml model`, on the drawn sampler and
+comparator extracted, or its decks run alone on a scratch folder with the top bench's netlist where the entry
+says so.
+
+- **Every word of the first model run was 0 after the first few.** The uniform draw converted `$random` through
+  `$itor($unsigned(...))`, which Icarus took as signed: half the draws were negative, their logarithm NaN, and
+  a noise term of zero times NaN made every decision NaN. The draw is now a 32-bit unsigned vector made real.
+  Run: the model's Icarus bench with the ideal params file (54.81 dB after the fix, 54.94 dB expected).
+- **The controller never left reset in the model's bench.** PD was declared high, which gives no edge, so
+  the controller's asynchronous reset never fired and every register stayed unknown. The bench now raises PD
+  1 ns after time 0, as a supply ramp with PD high would, and a watchdog ends a run whose words do not come.
+  Run: the model's Icarus bench.
+- **The first coherent fit run took 151 CPU seconds at ss_cold** with 9 coded samples a channel, against 3 CPU
+  minutes for every fit of a corner. Each track and hold of the extracted sampler costs about 7 CPU seconds
+  whatever its length; the run now takes 4 samples a channel, channel 1 half a period after channel 0, 8
+  phases of one cycle in all, in 71 CPU seconds. Run: the front deck alone at ss_cold, nominal.
+- **The DAC steps read 4 ns after the mid-scale sample split wrong:** up0 0.25 LSB and dn0 1.42 LSB of top
+  plate, their sum right. The held top plates still moved after hold rose. The steps now start 16 ns after
+  the sample: 0.87 and 0.84 LSB, with 0.38 mV of drift over the 136 ns of steps, taken out linearly. Run:
+  the front deck alone at ss_cold, nominal, both forms.
+- **The offset spur read -359 dBFS after equalization.** An equalizer that reads its means from the record it
+  corrects sets the two channels' means equal exactly, and with them the fs/2 bin. The bench now runs 8192
+  words, reads the equalizer on the first 4096 and measures the second: -84.3 dBFS (and -60.9 dBFS
+  before equalization) at ss_cold, sample 1. Run: model at ss_cold, and the model alone on that run's params.
+- **The fitted sampled distortion is pessimistic (open).** Eight coded samples and the mid-scale sample carry
+  seven coefficients (each channel's offset and gain, a shared x^2, x^3 and sampling delay), so the fit
+  follows its data within 0.035 mV but its x^3 term gives HD3 of -70 dBc at ss_cold, sample 1, where the
+  sampler bench reads -78.7 dBc on 64 samples. The model's THD (-66 dBc there) is the worse for it; a longer
+  coherent run would cost 7 CPU seconds a sample. Run: model at ss_cold.
