@@ -24,6 +24,8 @@ module twinsar_model (
   //   t_d    = delay_1mv[c] + tau[c] * ln(1 mV / |e|)
   // The controller reads the latch on the next falling clock edge; a decision that has not settled by then
   // reads as the wrong one. Every step is in top-plate volts from its own fit, with no default value.
+  // noise[c] and ktc[c] are estimates: the first from .noise at the comparator's operating point (ngspice has
+  // no periodic noise analysis), the second from the array's capacitance over the fitted gain.
 
   // PARAMETER READING
   // +params=PATH names the file that twinsar/fit.py writes: one "name value" pair a line, SI units (V, s),

@@ -88,3 +88,14 @@ def test_missing_parameter_is_fatal(program, tmp_path):
 def test_missing_params_file_is_fatal(program, tmp_path):
     with pytest.raises(ModelError, match="cannot open"):
         run_model(program, tmp_path / "none.params", 1, tmp_path / "words.txt", 16, SINE)
+
+
+def test_ideal_params_file_is_ideal():
+    values = dict(line.split() for line in IDEAL.read_text().splitlines() if line and not line.startswith("#"))
+    for channel in (0, 1):
+        assert float(values[f"gain_{channel}"]) == 1.0
+        for bit in range(8):
+            assert float(values[f"up_{channel}_{bit}"]) == pytest.approx(0.8 / 512 * 2**bit, rel=1e-12)
+            assert float(values[f"dn_{channel}_{bit}"]) == pytest.approx(0.8 / 512 * 2**bit, rel=1e-12)
+    others = [name for name in values if not name.startswith(("gain_", "up_", "dn_"))]
+    assert len(others) == 18 and all(float(values[name]) == 0.0 for name in others)

@@ -13,7 +13,7 @@ from twinsar.fit import LSB, FitError, fit, params_text
 from twinsar.metrics import RecordError, analyse
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SOURCES = [ROOT / "benches" / "model_tb.sv", ROOT / "model" / "twinsar_model.sv", ROOT / "rtl" / "twinsar_ctrl.sv"]
+SOURCES = [ROOT / "benches" / "model_bench.sv", ROOT / "model" / "twinsar_model.sv", ROOT / "rtl" / "twinsar_ctrl.sv"]
 
 # RECORD
 WORDS = 4096

@@ -1,7 +1,7 @@
 // Drives the twinsar model with a sine or a list of held levels and writes its words.
 `timescale 1ps / 1fs
 
-module model_tb;
+module model_bench;
 
   // SETTINGS
   // +words=N      words to write
@@ -26,20 +26,20 @@ module model_tb;
 
   initial begin
     real level;
-    if (!$value$plusargs("words=%d", words)) $fatal(1, "model_tb: +words=N is missing");
-    if (!$value$plusargs("out=%s", path)) $fatal(1, "model_tb: +out=PATH is missing");
+    if (!$value$plusargs("words=%d", words)) $fatal(1, "model_bench: +words=N is missing");
+    if (!$value$plusargs("out=%s", path)) $fatal(1, "model_bench: +out=PATH is missing");
     out = $fopen(path, "w");
-    if (out == 0) $fatal(1, "model_tb: cannot write %s", path);
+    if (out == 0) $fatal(1, "model_bench: cannot write %s", path);
     if ($value$plusargs("levels=%s", path)) begin
       sine = 1'b0;
       level_file = $fopen(path, "r");
-      if (level_file == 0) $fatal(1, "model_tb: cannot open %s", path);
+      if (level_file == 0) $fatal(1, "model_bench: cannot open %s", path);
       while ($fscanf(level_file, "%f", level) == 1) levels.push_back(level);
-      if (levels.size() < words) $fatal(1, "model_tb: %s has %0d levels, %0d words asked", path, levels.size(), words);
+      if (levels.size() < words) $fatal(1, "model_bench: %s has %0d levels, %0d words asked", path, levels.size(), words);
       vin = levels[0];
     end else if ($value$plusargs("amplitude=%f", amplitude) && $value$plusargs("frequency=%f", frequency)) begin
       sine = 1'b1;
-    end else $fatal(1, "model_tb: give +levels=PATH or +amplitude=V and +frequency=HZ");
+    end else $fatal(1, "model_bench: give +levels=PATH or +amplitude=V and +frequency=HZ");
   end
 
   // CLOCK AND INPUT
@@ -64,7 +64,7 @@ module model_tb;
   // 60 cycles of wake-up, then a word every 6 cycles
   initial begin
     #(PD_TIME + 1e3 + (words * 6 + 100) * PERIOD);
-    $fatal(1, "model_tb: %0d of %0d words by the end of their time", written, words);
+    $fatal(1, "model_bench: %0d of %0d words by the end of their time", written, words);
   end
 
   // HELD LEVELS
