@@ -65,7 +65,11 @@ mismatch samples that the rows ask for. Each run fits the model at its corner an
 circuit (the sampler and comparator extracted), then runs 8192 words of the -1 dBFS sine through the model and
 the real controller in Icarus; the equalizer reads its offsets and gains from the first 4096 words and the FFT
 measures the second 4096. Before equalization the SNDR is 37.1 to 53.8 dB and the fs/2 spur -38.2 to
--67.2 dBFS, set by the comparators' offsets.
+-67.2 dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
+group of four belongs) moves sndr to 46.2 and 46.4 dB at tt on the same two samples, with every up2 step read
+1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
+On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
+(model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
 
 At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
 431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
