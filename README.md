@@ -54,7 +54,7 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 | pd_current, at ff_hot | at most 10 uA | | | 1.91 | pd bench | met |
 | function_tt and function | at most 2 LSB | 0 | 1 | 0 | top bench | met, 16 words each |
 | bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
-| model_match | at most 1 LSB | | | | | not built: the model |
+| model_match | at most 1 LSB | 0 | | | top post, by hand on a copy of the tt top run | met (not yet from a CI run) |
 | logic_bench, logic_reset, flow rows | | | | | | not built: the controller's bench, reset test and flow |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
 | offset_spur (stretch, model) | at most -70 dBFS | -95.8, -89.1 | -84.3, -95.1 | -103.4, -91.0 | model bench, after equalization | met on the samples run |
@@ -70,6 +70,11 @@ group of four belongs) moves sndr to 46.2 and 46.4 dB at tt on the same two samp
 1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
 On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
 (model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
+
+The measured record of the model at tt, sample 1, after equalization (doc/model_spectrum_tt.png, drawn by
+`python3 -m twinsar.plot_model` from the model_words.txt of that `signoff sim` run):
+
+![model spectrum](doc/model_spectrum_tt.png)
 
 At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
 431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
