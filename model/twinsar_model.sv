@@ -23,7 +23,8 @@ module twinsar_model (
   // and its SR latch settles after the regeneration time of a latch with a fitted time constant:
   //   t_d    = delay_1mv[c] + tau[c] * ln(1 mV / |e|)
   // The controller reads the latch on the next falling clock edge; a decision that has not settled by then
-  // reads as the wrong one. Every step is in top-plate volts from its own fit, with no default value.
+  // reads as the wrong one. The DAC steps, offset and noise are in volts at the comparator's input, x, v_s,
+  // sample_offset and ktc in volts at the macro's input; each comes from its own fit, with no default value.
   // noise[c] and ktc[c] are estimates: the first from .noise at the comparator's operating point (ngspice has
   // no periodic noise analysis), the second from the array's capacitance over the fitted gain.
 
