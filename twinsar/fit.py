@@ -26,8 +26,11 @@ BOLTZMANN = 1.380649e-23
 # times in seconds; see benches/fit/front.sp
 FIRST_TRACK = (60e-9, 100e-9)     # mid-scale sample of both channels, once the bias has started
 SINE_START = 102e-9               # the sine starts at zero phase after the mid-scale sample
-SLOT = 8e-9                       # a step is read half a clock period after its edge
 SLOT_START = 116e-9               # the held top plates have settled 16 ns after the sample
+SLOT = 28e-9                      # a step slot: its bit, the other kind's lower bits 8 ns later, a read at 20 ns
+JOIN = 8e-9
+READ = 20e-9
+SETTLE_END = 12e-9                # from the last release to the closing baseline
 SAMPLES = 4                       # a channel; each track and hold costs about 7 CPU seconds at ss_cold
 SAMPLE_PERIOD = 51.07e-9          # channel 1 half a period later: 8 samples at 8 phases of one cycle
 TRACK = 20e-9
@@ -153,6 +156,11 @@ def skew(lines):
 
 # DAC STEPS NEAR BALANCE
 
+def main_controls():
+    """The control that opens each step slot: up0, dn0, up1, dn1, ... up7, dn7."""
+    return [f"{kind}{bit}" for bit in range(BITS) for kind in ("up", "dn")]
+
+
 def combinations():
     """The controls on in each step slot: up0, dn0, then up_k with dn below it and dn_k with up below it."""
     slots = [{"up0"}, {"dn0"}]
@@ -197,8 +205,8 @@ def sar_signs(volts):
 
 def sample_instant(channel, index):
     """Nominal sampling instant: the middle of samp's falling edge."""
-    return (SLOT_START + (2 * BITS + 1) * SLOT + 4e-9 + index * SAMPLE_PERIOD + channel * SAMPLE_PERIOD / 2
-            + TRACK + SAMP_EDGE / 2)
+    first_track = SLOT_START + 2 * BITS * SLOT + SETTLE_END + 4e-9
+    return first_track + index * SAMPLE_PERIOD + channel * SAMPLE_PERIOD / 2 + TRACK + SAMP_EDGE / 2
 
 
 def sine(when):
@@ -268,8 +276,8 @@ def _merge(intervals):
 def read_times():
     """Baselines, step reads and sample reads of the front deck."""
     baseline_start = SLOT_START - 0.1e-9
-    steps = [SLOT_START + (slot + 1) * SLOT - 0.1e-9 for slot in range(2 * BITS)]
-    baseline_end = SLOT_START + (2 * BITS + 1) * SLOT - 0.1e-9
+    steps = [SLOT_START + slot * SLOT + READ - 0.1e-9 for slot in range(2 * BITS)]
+    baseline_end = SLOT_START + (2 * BITS - 1) * SLOT + READ + SETTLE_END
     samples = [[sample_instant(channel, index) + READ_DELAY for index in range(SAMPLES)] for channel in (0, 1)]
     return baseline_start, steps, baseline_end, samples
 
@@ -291,7 +299,9 @@ def front_sources():
         for kind in ("up", "dn"):
             for bit in range(BITS):
                 control = f"{kind}{bit}"
-                intervals = [(SLOT_START + slot * SLOT, SLOT_START + (slot + 1) * SLOT)
+                # the slot's own control first, the lower bits of the other kind JOIN later, all off at READ
+                intervals = [(SLOT_START + slot * SLOT + (0.0 if main_controls()[slot] == control else JOIN),
+                              SLOT_START + slot * SLOT + READ)
                              for slot, members in enumerate(slots) if control in members]
                 for index, fall in enumerate(falls):
                     signs = sar_signs(sine(fall + SAMP_EDGE / 2)[0])

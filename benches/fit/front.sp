@@ -4,8 +4,8 @@ fit: both channels' DAC steps near balance, top-plate gain, and sampled distorti
 * written by the fit, holds the samp, control and input sources and the read times:
 * 1. both channels sample mid scale (first track), and the bias settles;
 * 2. every control is stepped near balance, each bit with the other kind's lower bits (up7 with dn6 to
-*    dn0, about +1 LSB), so the comparator's input capacitance sits where the SAR decides; each step is read
-*    8 ns after its edge, half a clock period, as a conversion reads it;
+*    dn0, about +1 LSB), so the comparator's input capacitance sits where the SAR decides; the lower bits
+*    join 8 ns after the bit, as in the dac bench, and the step is read settled 20 ns after the bit's edge;
 * 3. a coherent sine of 4 samples a channel, channel 1 half a sample period after channel 0 (8 phases of
 *    one cycle in all), each sample brought near balance by its ideal SAR code through the cdac's drivers,
 *    its residue read before the next track. A track and hold costs about 7 CPU seconds at ss_cold, so the
