@@ -45,7 +45,7 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr (model) | at least 50 dB | 54.09, 53.88 | 53.10, 52.81 | 53.56, 53.58 | model bench, 2 mismatch samples a corner | met on the samples run |
+| sndr (model) | at least 50 dB | 53.90 to 54.10 | 54.02 to 54.18 | 53.56 to 53.61 | model bench, 3 mismatch samples a corner | met (not yet from a CI run) |
 | thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
 | comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
 | comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.22 | | | extracted comparator | met |
@@ -57,22 +57,22 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 | model_match | at most 1 LSB | 0 | | | top post, by hand on a copy of the tt top run | met (not yet from a CI run) |
 | logic_bench, logic_reset, flow rows | | | | | | not built: the controller's bench, reset test and flow |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
-| offset_spur (stretch, model) | at most -70 dBFS | -95.8, -89.1 | -84.3, -95.1 | -103.4, -91.0 | model bench, after equalization | met on the samples run |
+| offset_spur (stretch, model) | at most -70 dBFS | -89.4 | -82.9 | -85.4 | model bench, after equalization, worst of 3 samples | met (not yet from a CI run) |
 
-The sndr and offset_spur figures are not from that CI run: they are samples 1 and 2 of `signoff sim
-signoff/twinsar.toml model --samples 2` at each corner on the model's branch (2026-12-20), two of the three
-mismatch samples that the rows ask for. Each run fits the model at its corner and sample from short runs of the
-circuit (the sampler and comparator extracted), then runs 8192 words of the -1 dBFS sine through the model and
-the real controller in Icarus; the equalizer reads its offsets and gains from the first 4096 words and the FFT
-measures the second 4096. Before equalization the SNDR is 37.1 to 53.8 dB and the fs/2 spur -38.2 to
--67.2 dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
+The sndr and offset_spur figures are not from that CI run: they are the nine runs of `signoff sim
+signoff/twinsar.toml model -j 2` on the model's branch (2026-12-20), three mismatch samples at each corner.
+Each run fits the model at its corner and sample from short runs of the circuit (the sampler and comparator
+extracted), then runs 8192 words of the -1 dBFS sine through the model and the real controller in Icarus;
+the equalizer reads its offsets and gains from the first 4096 words and the FFT measures the second 4096. THD
+reads -72.3 to -80.9 dBc. Before equalization the SNDR is 37.1 to 53.9 dB and the fs/2 spur -38.2 to -67.7
+dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
 group of four belongs) moves sndr to 46.2 and 46.4 dB at tt on the same two samples, with every up2 step read
 1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
 On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
 (model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
 
 The measured record of the model at tt, sample 1, after equalization (doc/model_spectrum_tt.png, drawn by
-`python3 -m twinsar.plot_model` from the model_words.txt of that `signoff sim` run):
+`python3 -m twinsar.plot_model` from the model_words.txt of that nine-run `signoff sim`):
 
 ![model spectrum](doc/model_spectrum_tt.png)
 
@@ -131,7 +131,7 @@ whose figures equal those above but for the dac bench, whose clock start changed
 | sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
 | bias | bias_startup | 3 | 0.3 |
 | preamp_noise | preamp_noise | 3 | under 0.1 |
-| model (its own signoff sim runs, not CI) | sndr, offset_spur | 9, and 9 for the planted fault | 2.1 to 2.5, of which the fits 2.0 to 2.4 |
+| model (its own signoff sim run, not CI) | sndr, offset_spur | 9, and 9 for the planted fault | about 2.2 (19.7 for the nine), of which the fits 1.8 to 2.4 |
 
 CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
 217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of

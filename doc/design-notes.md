@@ -253,8 +253,16 @@ says so.
   corrects sets the two channels' means equal exactly, and with them the fs/2 bin. The bench now runs 8192
   words, reads the equalizer on the first 4096 and measures the second: -84.3 dBFS (and -60.9 dBFS
   before equalization) at ss_cold, sample 1. Run: model at ss_cold, and the model alone on that run's params.
-- **The fitted sampled distortion is pessimistic (open).** Eight coded samples and the mid-scale sample carry
-  seven coefficients (each channel's offset and gain, a shared x^2, x^3 and sampling delay), so the fit
-  follows its data within 0.035 mV but its x^3 term gives HD3 of -70 dBc at ss_cold, sample 1, where the
-  sampler bench reads -78.7 dBc on 64 samples. The model's THD (-66 dBc there) is the worse for it; a longer
-  coherent run would cost 7 CPU seconds a sample. Run: model at ss_cold.
+- **sndr read 48.8 dB at ss_cold, sample 3: the DAC steps were read before they settled.** The slots ran back
+  to back, so one edge released a combination and closed the next (dn7 with up6 to up0 after up7 with dn6 to
+  dn0: every control at once), and 3 ns before a read the top plates still moved by up to 12 mV. Channel 1's
+  gain read 0.914 against 0.866 for channel 0, bit 3's up and dn steps 0.9 LSB apart, and the fitted HD3
+  -53 dBc. Each slot now closes its own control, brings the other kind's lower bits in 8 ns later, as the dac
+  bench does, reads at 20 ns and releases them all 8 ns before the next slot. On the same sample a bit's up
+  and dn steps then agree within 0.1 LSB, the gains read 0.871 and 0.868 and the fitted HD3 -85 dBc, for
+  93 CPU seconds of front run at ss_cold. Runs: model, all 9 runs; the front deck alone on sample 3's header.
+- **The fitted sampled distortion read -70 dBc at ss_cold, sample 1, against -78.7 dBc in the sampler bench.**
+  It came from the unsettled steps above: a step read wrong puts an error on every coded sample whose code uses
+  it, and eight coded samples and the mid-scale sample carry seven coefficients (each channel's offset and gain,
+  a shared x^2, x^3 and sampling delay), so the x^3 term took it. With settled steps the fitted HD3 reads -83 to
+  -89 dBc over the nine runs and the model's THD -72.3 to -80.9 dBc. Run: model, all 9 runs, before and after.
