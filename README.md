@@ -66,7 +66,7 @@ extracted), then runs 8192 words of the -1 dBFS sine through the model and the r
 the equalizer reads its offsets and gains from the first 4096 words and the FFT measures the second 4096. THD
 reads -72.3 to -80.9 dBc. Before equalization the SNDR is 37.1 to 53.9 dB and the fs/2 spur -38.2 to -67.7
 dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
-group of four belongs) moves sndr to 46.2 and 46.4 dB at tt on the same two samples, with every up2 step read
+group of four belongs) moves sndr to 46.1 and 46.4 dB at tt on samples 1 and 2 (53.9 and 54.1 dB clean), with every up2 step read
 1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
 On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
 (model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
