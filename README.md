@@ -38,14 +38,14 @@ edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles
 
 The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png, each from
 `make layout-plots`), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
-clkgate and clkbuf are still simulated from the schematic with estimated wire loads, and no figure is from the
-model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
+clkgate and clkbuf are still simulated from the schematic with estimated wire loads. Only the sndr and
+offset_spur rows are from the real-number model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
 which ended SIGNOFF PASS for sampler.toml and comparator.toml and SIGNOFF OPEN for twinsar.toml. Only SIGNOFF
 PASS signs a configuration off: the rows and parts of twinsar.toml not built yet stand in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr (model) | at least 50 dB | | | | | not built: the model and its fits |
+| sndr (model) | at least 50 dB | 53.90 to 54.10 | 54.02 to 54.18 | 53.56 to 53.61 | model bench, 3 mismatch samples a corner | met (not yet from a CI run) |
 | thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
 | comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
 | comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.22 | | | extracted comparator | met |
@@ -54,13 +54,30 @@ PASS signs a configuration off: the rows and parts of twinsar.toml not built yet
 | pd_current, at ff_hot | at most 10 uA | | | 1.91 | pd bench | met |
 | function_tt and function | at most 2 LSB | 0 | 1 | 0 | top bench | met, 16 words each |
 | bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
-| model_match | at most 1 LSB | | | | | not built: the model |
+| model_match | at most 1 LSB | 0 | | | top post, by hand on a copy of the tt top run | met (not yet from a CI run) |
 | logic_bench | no failure | 0 | | | logic bench (Icarus, model with an ideal converter's parameters) | met: 1,753 words over 193 wakes |
 | logic_reset | no unknown output | 0 | | | reset test (Icarus, registers starting unknown) | met |
 | flow_setup_slack, flow_hold_slack | at least 0 ns | 1.057, 0.087 | | | stock OpenROAD flow, worst of its slow and fast corners, 5 % derate | met |
 | flow_violations | none | 0 | | | the same flow: routing DRC and antenna | met |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
-| offset_spur (stretch, model) | at most -70 dBFS | | | | | not built |
+| offset_spur (stretch, model) | at most -70 dBFS | -89.4 | -82.9 | -85.4 | model bench, after equalization, worst of 3 samples | met (not yet from a CI run) |
+
+The sndr and offset_spur figures are not from that CI run: they are the nine runs of `signoff sim
+signoff/twinsar.toml model -j 2` on the model's branch (2026-12-20), three mismatch samples at each corner.
+Each run fits the model at its corner and sample from short runs of the circuit (the sampler and comparator
+extracted), then runs 8192 words of the -1 dBFS sine through the model and the real controller in Icarus;
+the equalizer reads its offsets and gains from the first 4096 words and the FFT measures the second 4096. THD
+reads -72.3 to -80.9 dBc. Before equalization the SNDR is 37.1 to 53.9 dB and the fs/2 spur -38.2 to -67.7
+dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
+group of four belongs) moves sndr to 46.1 and 46.4 dB at tt on samples 1 and 2 (53.9 and 54.1 dB clean), with every up2 step read
+1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
+On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
+(model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
+
+The measured record of the model at tt, sample 1, after equalization (doc/model_spectrum_tt.png, drawn by
+`python3 -m twinsar.plot_model` from the model_words.txt of that nine-run `signoff sim`):
+
+![model spectrum](doc/model_spectrum_tt.png)
 
 At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
 431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
@@ -91,7 +108,8 @@ The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner
 that the comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
 (doc/crossed-corners.md).
 
-Budget items of the SNDR row measured so far, referred to the input (the model that sums them is not built):
+Budget items of the SNDR row, referred to the input; the model bench prints its own at each corner and sample
+(comparator noise 0.158 to 0.227 mV and kT/C 0.076 to 0.105 mV, both estimates, over the runs above):
 
 | item | measured | run |
 |---|---|---|
@@ -126,6 +144,7 @@ whose figures equal those above but for the dac bench, whose clock start changed
 | preamp_noise | preamp_noise | 3 | under 0.1 |
 | logic | logic_bench, logic_reset | 1 | under 0.1 (signoff sim on commit 95e8c2e, not CI) |
 | flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.0 (signoff sim on commit 8f35ba1, not CI) |
+| model (its own signoff sim run, not CI) | sndr, offset_spur | 9, and 9 for the planted fault | about 2.2 (19.7 for the nine), of which the fits 1.8 to 2.4 |
 
 CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
 217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of
@@ -143,13 +162,14 @@ stands in signoff/pending, which lists what is not met or not built yet.
 | `make top` | builds the co-simulated controller and runs the whole circuit at typical (wake-up, 16 stepped conversions, power) |
 | `make layout` | draws the sampler and the comparator into build/gds/ with the kit's PCells |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make model` | fits and runs the real-number model at typical, two mismatch samples (sndr and offset_spur) |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI; doc/crossed-corners.md) |
 | `make logic` | the controller's reset test and its logic bench around the model, in Icarus |
 | `make flow` | the stock OpenROAD flow on the controller into build/flow/, then its slack, violations and power |
 | `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
 
 `.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
-time. It expects ngspice 45 with vlnggen, Verilator, KLayout's Python module, the IHP SG13G2 kit under
+time. It expects ngspice 45 with vlnggen, Verilator, Icarus Verilog (the model), KLayout's Python module, the IHP SG13G2 kit under
 $PDK_ROOT and `signoff` as installed on the project's machines.
 
 ## Layout of the repository

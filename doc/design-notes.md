@@ -250,3 +250,43 @@ folders were scratch folders under build/.
 - **Global placement took 258 CPU seconds on 387 cells.** OpenMP threads spun while they waited. flow/run.sh
   sets OMP_WAIT_POLICY=passive, and the whole flow fell from 6.9 to 2.6 CPU minutes with the same layout and
   slack. Runs: flow/run.sh twice (setup slack 1.057 ns, hold slack 0.087 ns, no violations, both times).
+
+## Real-number model and its fits
+
+The runs below are the model bench, `signoff sim signoff/twinsar.toml model`, on the drawn sampler and
+comparator extracted, or its decks run alone on a scratch folder with the top bench's netlist where the entry
+says so.
+
+- **Every word of the first model run was 0 after the first few.** The uniform draw converted `$random` through
+  `$itor($unsigned(...))`, which Icarus took as signed: half the draws were negative, their logarithm NaN, and
+  a noise term of zero times NaN made every decision NaN. The draw is now a 32-bit unsigned vector made real.
+  Run: the model's Icarus bench with the ideal params file (54.81 dB after the fix, 54.94 dB expected).
+- **The controller never left reset in the model's bench.** PD was declared high, which gives no edge, so
+  the controller's asynchronous reset never fired and every register stayed unknown. The bench now raises PD
+  1 ns after time 0, as a supply ramp with PD high would, and a watchdog ends a run whose words do not come.
+  Run: the model's Icarus bench.
+- **The first coherent fit run took 151 CPU seconds at ss_cold** with 9 coded samples a channel, against 3 CPU
+  minutes for every fit of a corner. Each track and hold of the extracted sampler costs about 7 CPU seconds
+  whatever its length; the run now takes 4 samples a channel, channel 1 half a period after channel 0, 8
+  phases of one cycle in all, in 71 CPU seconds. Run: the front deck alone at ss_cold, nominal.
+- **The DAC steps read 4 ns after the mid-scale sample split wrong:** up0 0.25 LSB and dn0 1.42 LSB of top
+  plate, their sum right. The held top plates still moved after hold rose. The steps now start 16 ns after
+  the sample: 0.87 and 0.84 LSB, with 0.38 mV of drift over the 136 ns of steps, taken out linearly. Run:
+  the front deck alone at ss_cold, nominal, both forms.
+- **The offset spur read -359 dBFS after equalization.** An equalizer that reads its means from the record it
+  corrects sets the two channels' means equal exactly, and with them the fs/2 bin. The bench now runs 8192
+  words, reads the equalizer on the first 4096 and measures the second: -84.3 dBFS (and -60.9 dBFS
+  before equalization) at ss_cold, sample 1. Run: model at ss_cold, and the model alone on that run's params.
+- **sndr read 48.8 dB at ss_cold, sample 3: the DAC steps were read before they settled.** The slots ran back
+  to back, so one edge released a combination and closed the next (dn7 with up6 to up0 after up7 with dn6 to
+  dn0: every control at once), and 3 ns before a read the top plates still moved by up to 12 mV. Channel 1's
+  gain read 0.914 against 0.866 for channel 0, bit 3's up and dn steps 0.9 LSB apart, and the fitted HD3
+  -53 dBc. Each slot now closes its own control, brings the other kind's lower bits in 8 ns later, as the dac
+  bench does, reads at 20 ns and releases them all 8 ns before the next slot. On the same sample a bit's up
+  and dn steps then agree within 0.1 LSB, the gains read 0.871 and 0.868 and the fitted HD3 -85 dBc, for
+  93 CPU seconds of front run at ss_cold. Runs: model, all 9 runs; the front deck alone on sample 3's header.
+- **The fitted sampled distortion read -70 dBc at ss_cold, sample 1, against -78.7 dBc in the sampler bench.**
+  It came from the unsettled steps above: a step read wrong puts an error on every coded sample whose code uses
+  it, and eight coded samples and the mid-scale sample carry seven coefficients (each channel's offset and gain,
+  a shared x^2, x^3 and sampling delay), so the x^3 term took it. With settled steps the fitted HD3 reads -83 to
+  -89 dBc over the nine runs and the model's THD -72.3 to -80.9 dBc. Run: model, all 9 runs, before and after.
