@@ -56,8 +56,10 @@ signoff: cosim layout
 	@status=0; $(MAKE) --no-print-directory -k -j 3 -O $(SIGNOFF_RUNS) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
+# signoff's own commands start make again (logic, flow): they must not join this make's job server.
 $(SIGNOFF_RUNS): signoff-%:
-	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml -j $(or $(JOBS_$*),2)
+	@echo "== signoff run signoff/$*.toml"; env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL \
+		signoff run signoff/$*.toml -j $(or $(JOBS_$*),2)
 
 check: pytest signoff
 

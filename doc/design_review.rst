@@ -59,12 +59,12 @@ First round
      - PD release at any phase can leave flops out of reset; power-up with PD low never resets
      - fatal
      - reset by PD through a two-flop synchronizer; PD high while VDD ramps; benches start with PD high
-     - wake bench; the logic bench and reset test (not built yet)
+     - top bench (wake_error); logic bench (logic_bench) and Icarus reset test (logic_reset)
    * - R9
      - the SNDR budget mixed reference points and had 1.1 dB of margin, not 1.8
      - binding row
      - every item referred to the input, top-plate parasitic at most 0.15 pF, budget redone
-     - sndr (model, not built yet); preamp_noise
+     - sndr (model bench); preamp_noise
    * - R10
      - CI estimated at 40 to 70 minutes
      - CI
@@ -96,7 +96,7 @@ Second round
      - binding row
      - the sndr command runs .noise at its corner, fits comparator delay, and adds random comparator noise
        at each decision and kT/C at each sample, labelled as an estimate
-     - sndr (model, not built yet)
+     - sndr (model bench: .noise at its corner, delay fit, noise at every decision and sample)
    * - S3
      - reading THD from the raw held top plates measures the preamp's nonlinear input capacitance under a
        0.16 V swing, not the sampled charge
@@ -155,7 +155,7 @@ figures and times.
      - wake-up was shown only from power-up, never after a PD pulse in mid-conversion
      - binding row
      - a whole-circuit PD-pulse run at ss_cold outside CI; PD at every clock phase in the logic bench
-     - make pd-pulse; logic bench (not built yet)
+     - make pd-pulse; logic bench (PD raised at every frame position, released at 16 clock phases)
    * - T7
      - seven whole-circuit transients made CI about 230 CPU minutes, about two hours on a 2-core machine
      - CI

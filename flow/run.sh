@@ -11,6 +11,9 @@ done
 [ -f "${FLOW_HOME:-}/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts at FLOW_HOME" >&2; exit 1; }
 
 # FLOW
+# Called from another make (make check runs the configurations side by side), the stock flow joined that make's
+# job server with -k and lost its floorplan's SDC to a parallel rule: it runs on its own settings.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 # The flow's `make lvs` fails as installed, so the script stops at `finish` and runs no LVS.
 # OpenMP threads sleep while they wait: spinning tripled global placement's CPU time on this small block.
 export OMP_WAIT_POLICY=passive

@@ -159,7 +159,8 @@ def test_skew_in_both_orders(gates, expected):
 
 def test_front_sources_code_each_sample_near_balance():
     text = fit.front_sources()
-    assert text.count("pwl(") == 2 + 2 * 2 * BITS
+    assert text.count("pwl(") == 2 + 2 * 2 * BITS + 2  # samp, controls, and the inputs' common-mode ramps
+    assert "vinp vinp_source vinp_cm sin(0 " in text and "vinn vinn_source vinn_cm sin(0 " in text
     for channel in (0, 1):
         for index in range(fit.SAMPLES):
             x, _ = fit.sine(fit.sample_instant(channel, index))

@@ -24,6 +24,7 @@ BOLTZMANN = 1.380649e-23
 
 # FRONT DECK SCHEDULE
 # times in seconds; see benches/fit/front.sp
+SUPPLY_RAMP = 2e-9                # as VDD and the references in front.sp
 FIRST_TRACK = (60e-9, 100e-9)     # mid-scale sample of both channels, once the bias has started
 SINE_START = 102e-9               # the sine starts at zero phase after the mid-scale sample
 SLOT_START = 116e-9               # the held top plates have settled 16 ns after the sample
@@ -287,9 +288,13 @@ def front_sources():
     lines = ["* Written by twinsar/fit.py for benches/fit/front.sp."]
     end = sample_instant(1, SAMPLES - 1) + READ_DELAY + 1e-9
     lines.append(f".param t_end = {end * 1e9:.4f}n")
-    lines.append(f"vinp vinp_source 0 sin({{vcm}} {AMPLITUDE / 2} {FREQUENCY:.6e} {SINE_START * 1e9:.4f}n 0 0)")
+    # The inputs' common mode ramps with the supply: held at 0.6 V while VDD starts from zero, they forward-biased
+    # the input switches' wells and stopped a run with 'timestep too small' on vinp.
+    lines.append(f"vinp_cm vinp_cm 0 pwl(0 0 {SUPPLY_RAMP * 1e9:.4f}n {{vcm}})")
+    lines.append(f"vinp vinp_source vinp_cm sin(0 {AMPLITUDE / 2} {FREQUENCY:.6e} {SINE_START * 1e9:.4f}n 0 0)")
     lines.append("rinp vinp_source vinp 50")
-    lines.append(f"vinn vinn_source 0 sin({{vcm}} {AMPLITUDE / 2} {FREQUENCY:.6e} {SINE_START * 1e9:.4f}n 0 180)")
+    lines.append(f"vinn_cm vinn_cm 0 pwl(0 0 {SUPPLY_RAMP * 1e9:.4f}n {{vcm}})")
+    lines.append(f"vinn vinn_source vinn_cm sin(0 {AMPLITUDE / 2} {FREQUENCY:.6e} {SINE_START * 1e9:.4f}n 0 180)")
     lines.append("rinn vinn_source vinn 50")
     slots = combinations()
     for channel in (0, 1):

@@ -251,6 +251,13 @@ folders were scratch folders under build/.
   sets OMP_WAIT_POLICY=passive, and the whole flow fell from 6.9 to 2.6 CPU minutes with the same layout and
   slack. Runs: flow/run.sh twice (setup slack 1.057 ns, hold slack 0.087 ns, no violations, both times).
 
+- **The flow stopped at its floorplan in the first CI run with the model and flow.** `make check` now runs the
+  three configurations side by side under `make -j 3 -k -O`, and the job server and its flags reached the stock
+  flow's own make through signoff: it reported no rule for 2_1_floorplan.sdc and stopped. `make -j3 -k -O flow`
+  gave the same stop. The Makefile now starts signoff without the make variables, and flow/run.sh clears them
+  too. Runs: `.ci/run` on a clean clone of commit 486a2a0 (flow rows unmeasured), then `make -j3 -k -O flow`
+  before and after (setup 1.057 ns, hold 0.087 ns, no violation).
+
 ## Real-number model and its fits
 
 The runs below are the model bench, `signoff sim signoff/twinsar.toml model`, on the drawn sampler and
@@ -290,3 +297,9 @@ says so.
   it, and eight coded samples and the mid-scale sample carry seven coefficients (each channel's offset and gain,
   a shared x^2, x^3 and sampling delay), so the x^3 term took it. With settled steps the fitted HD3 reads -83 to
   -89 dBc over the nine runs and the model's THD -72.3 to -80.9 dBc. Run: model, all 9 runs, before and after.
+- **The planted cdac fault went uncaught in the first CI run: one fit stopped.** In the patched copy the front
+  deck stopped with 'timestep too small' on vinp at 0.8 ns at ss_cold, sample 2, so sndr had no value there and
+  the fault did not count as caught. The inputs sat at 0.6 V from time zero while VDD ramped from zero in 2 ns,
+  forward-biasing the input switches' wells. The inputs' common mode now ramps with the supply. Runs: `.ci/run`
+  on a clean clone of commit 486a2a0; the patched copy at ss_cold, samples 1 and 2, after the change (46.07 and
+  46.19 dB, caught); the clean model, all 9 runs, after the change.
