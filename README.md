@@ -36,60 +36,55 @@ edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles
 
 ## Results
 
-The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png, each from
-`make layout-plots`), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
-clkgate and clkbuf are still simulated from the schematic with estimated wire loads. Only the sndr and
-offset_spur rows are from the real-number model. The figures are those of `.ci/run` on a clean clone of commit f5176f5 with an empty HOME (2026-12-20),
-which ended SIGNOFF PASS for sampler.toml and comparator.toml and SIGNOFF OPEN for twinsar.toml. Only SIGNOFF
-PASS signs a configuration off: the rows and parts of twinsar.toml not built yet stand in signoff/pending.
+The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png), and every bench
+simulates their extracted netlists, capacitance only. The cdac, bias, clkgate and clkbuf are simulated from the
+schematic with estimated wire loads. The model's rows come from the real-number model, fitted at the same corner
+and mismatch sample from short runs of those same netlists. The figures are those of `.ci/run` on a clean clone
+of commit e93eb34 with an empty HOME (2026-12-20), which ended SIGNOFF PASS for all three configurations
+(twinsar.toml, sampler.toml and comparator.toml). Only SIGNOFF PASS signs a configuration off. signoff/pending
+lists what is still open: budget lines of the plan, CI time and a tool defect, none of them a row of the
+specification. doc/datasheet.md gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr (model) | at least 50 dB | 53.90 to 54.10 | 54.02 to 54.18 | 53.56 to 53.61 | model bench, 3 mismatch samples a corner | met (not yet from a CI run) |
+| sndr, worst of 3 mismatch samples | at least 50 dB | 53.90 | 54.02 | 53.56 | model | met |
 | thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
 | comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
-| comp_offset, sigma of 30 samples at tt | at most 4 mV | 2.22 | | | extracted comparator | met |
-| wake_error | at most 2 LSB | 0 | 1 | 0 | top bench, drawn cells extracted | met |
-| power, at tt | at most 0.9 mW | 0.131 | | | top bench | met (VDD 0.124, VREFP 0.005, VREFN 0.002 mW) |
-| pd_current, at ff_hot | at most 10 uA | | | 1.91 | pd bench | met |
-| function_tt and function | at most 2 LSB | 0 | 1 | 0 | top bench | met, 16 words each |
+| comp_offset, sigma of 30 samples | at most 4 mV | 2.22 | | | extracted comparator | met |
+| wake_error | at most 2 LSB | 0 | 1 | 0 | whole circuit | met |
+| power | at most 0.9 mW | 0.131 | | | whole circuit | met (VDD 0.124, VREFP 0.005, VREFN 0.002 mW) |
+| pd_current | at most 10 uA | | | 1.91 | pd bench, macro | met |
+| function_tt and function | at most 2 LSB | 0 | 1 | 0 | whole circuit, 16 words | met, 16 words each |
 | bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
-| model_match | at most 1 LSB | 0 | | | top post, by hand on a copy of the tt top run | met (not yet from a CI run) |
-| logic_bench | no failure | 0 | | | logic bench (Icarus, model with an ideal converter's parameters) | met: 1,753 words over 193 wakes |
-| logic_reset | no unknown output | 0 | | | reset test (Icarus, registers starting unknown) | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.057, 0.087 | | | stock OpenROAD flow, worst of its slow and fast corners, 5 % derate | met |
-| flow_violations | none | 0 | | | the same flow: routing DRC and antenna | met |
+| model_match (tt), model_match_corners | at most 1 LSB | 0 | 1 | 0 | model against the whole circuit | met |
+| logic_bench | no failure | 0 | | | Icarus, model with an ideal converter's parameters | met: 1,753 words over 193 wakes |
+| logic_reset | no unknown output | 0 | | | Icarus, registers starting unknown | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.057, 0.087 | | | stock OpenROAD flow, worst of slow and fast corners, 5 % derate | met |
+| flow_violations | none | 0 | | | the same flow: routing DRC and antennas | met |
 | preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
-| offset_spur (stretch, model) | at most -70 dBFS | -89.4 | -82.9 | -85.4 | model bench, after equalization, worst of 3 samples | met (not yet from a CI run) |
+| offset_spur (stretch), worst of 3 samples | at most -70 dBFS | -89.4 | -82.9 | -85.4 | model, after equalization | met |
 
-The sndr and offset_spur figures are not from that CI run: they are the nine runs of `signoff sim
-signoff/twinsar.toml model -j 2` on the model's branch (2026-12-20), three mismatch samples at each corner.
-Each run fits the model at its corner and sample from short runs of the circuit (the sampler and comparator
-extracted), then runs 8192 words of the -1 dBFS sine through the model and the real controller in Icarus;
-the equalizer reads its offsets and gains from the first 4096 words and the FFT measures the second 4096. THD
-reads -72.3 to -80.9 dBc. Before equalization the SNDR is 37.1 to 53.9 dB and the fs/2 spur -38.2 to -67.7
-dBFS, set by the comparators' offsets. The planted fault cdac_bit2_unit (one half-unit where bit 2's
-group of four belongs) moves sndr to 46.1 and 46.4 dB at tt on samples 1 and 2 (53.9 and 54.1 dB clean), with every up2 step read
-1.5 LSB short by the fit: a scratch copy with the patch applied, `signoff sim ... model --corner tt --samples 2`.
-On the typical whole-circuit run the model, fitted there, gives all 16 words of the transistors
-(model_diff_lsb = 0): the top post run by hand on that run's folder, copied.
+The model bench fits the model at its corner and sample, then runs 8192 words of a -1 dBFS sine at
+2005/4096 x 10 MHz through the model and the real controller in Icarus. The equalizer reads each channel's
+offset and gain on the first 4096 words and corrects the second 4096, which the FFT measures (an equalizer read
+on the record it corrects would cancel the fs/2 spur exactly). Before equalization the SNDR is 37.1 to 53.9 dB
+and the fs/2 spur -38.2 to -67.7 dBFS, set by the comparators' offsets (-4.0 to 4.1 mV at the input). The
+comparator noise (0.16 to 0.23 mV) and kT/C (0.075 to 0.105 mV) at the input are estimates, from .noise and
+from the array's capacitance. The model's equalized spectrum at ff_hot, the worst corner, is in the datasheet.
 
-The measured record of the model at tt, sample 1, after equalization (doc/model_spectrum_tt.png, drawn by
-`python3 -m twinsar.plot_model` from the model_words.txt of that nine-run `signoff sim`):
+The top bench's post fits the model at its own corner, runs it on the 16 words' sampled inputs with its noise
+terms at zero (the transient has none), and prints the worst code difference. At ss_cold the first word after power-down release came out one
+code high (432 for an input 0.5 LSB below the 431/432 transition at bit 4), while the same level converted 1.4 us
+later gave 431. The model, which has no wake-up transient, gave 431, so function, wake_error and the model's
+agreement read 1 LSB there, within their limits. Every other word of the three runs equals its ideal code and the
+model's. The cause is not found yet (design notes).
 
-![model spectrum](doc/model_spectrum_tt.png)
-
-At ss_cold the first word after power-down release came out one code high (432 for an input 0.5 LSB below the
-431/432 transition at bit 4), and the same level converted 1.4 us later gave 431: both rows hold at 1 LSB
-against their 2 LSB limits. Every other word of the three runs equals its ideal code.
-
-The logic rows are from `signoff sim signoff/twinsar.toml logic` on commit 95e8c2e and the flow rows from
-`signoff sim signoff/twinsar.toml flow` on commit 8f35ba1 (the flow's files are the same in both), not from the CI run. The logic bench drives the real-number model, with an ideal converter's
-parameters, through every code, eight levels at and beyond full scale and beside zero, and 192 power-down pulses raised at each
-of the 12 frame positions and released at 16 clock phases. The routed controller (doc/ctrl_layout.png, from
-`make flow-plot`) is 170 x 170 um with its power rings, 9,322 um2 of cells at 52 % utilization. The same flow
-estimates its power at 0.450 mW at the typical corner with the tool's default activity, 72 % of it inside the
-flip-flops: this is reported apart from the analog power row.
+The logic bench drives the model, with an ideal converter's parameters, through every code, eight levels at
+and beyond full scale and beside zero, and 192 power-down pulses raised at each of the 12 frame positions and
+released at 16 clock phases. The routed controller (doc/ctrl_layout.png, from `make flow-plot`) is 170 x 170 um
+with its power rings, 9,322 um2 of cells at 52 % utilization. The flow estimates its power at 0.450 mW at the
+typical corner with the tool's default activity, 72 % of it in the flip-flops. This is reported apart from the
+analog power row, which counts VDD and the references.
 
 The project's own rows, from the same run:
 
@@ -98,58 +93,52 @@ The project's own rows, from the same run:
 | words, samp_in_decisions | 16 words, no samp glitch | 16, 0 | every corner |
 | comp_polarity (decisions at held top-plate CM 0.78 to 0.91 V) | no wrong decision | 0 | every corner |
 | hold_after_switches, hold_before_switches | at least 0 ps | 656, 920 ps | ff_hot |
-| top_plate_first | at least 150 ps | 830 ps | ff_hot (also 731 ps in sampler.toml's own timing bench) |
+| top_plate_first | at least 150 ps | 830 ps | ff_hot (also in sampler.toml's own timing bench) |
 | dac_weights | at most 0.5 LSB | 0.004 LSB | ss_cold |
-| dac_settling | at most 6 ns | 5.03 ns | ss_cold |
-| skew, 3 sigma about the mean of 30 samples at ss_cold | within 20 ps | -18.9 ps (sigma 5.9 ps) | ss_cold |
+| dac_settling | at most 6 ns | 5.06 ns | ss_cold |
+| skew, 3 sigma about the mean of 30 samples | within 20 ps | -18.9 ps (sigma 5.9 ps) | ss_cold |
 | power_converting | 14 words in the power window | 14 | tt |
 
-The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner), inside the 0.78 to 0.91 V
-that the comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
+The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner), inside the 0.78 to 0.91 V that the
+comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
 (doc/crossed-corners.md).
 
-Budget items of the SNDR row, referred to the input; the model bench prints its own at each corner and sample
-(comparator noise 0.158 to 0.227 mV and kT/C 0.076 to 0.105 mV, both estimates, over the runs above):
-
-| item | measured | run |
-|---|---|---|
-| quantization | 0.451 mV rms | LSB / sqrt(12) |
-| comparator noise | 0.224 mV rms | preamp_noise at ff_hot, the worst corner (0.189 mV), an estimate from .noise, divided by the sampler bench's a there (0.844) |
-| sampler distortion | 0.029 mV rms (-78.7 dBc at ss_cold) | sampler bench, worst corner |
-| kT/C | 0.091 mV rms | 1.2 pF a side at 85 C, computed |
-| top-plate attenuation a | 0.844 to 0.884 | sampler bench gain_a; the parasitic, about 189 fF a side at tt, misses its 0.15 pF budget |
-
-The whole staircase at tt, as words against their sampled inputs (doc/top_staircase_tt.png, drawn by
-`python3 -m twinsar.plot_top` from the words.txt of a top run at tt on the schematic before the cells were
-drawn; its words equal those of the CI run):
-
-![staircase](doc/top_staircase_tt.png)
+The four planted faults are each caught in that run: a missing Via1 in the comparator's layout (LVS in
+comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights), one half-unit where bit 2's group of
+four belongs in the cdac (sndr, through the model's fit), and a wake count that ends one edge late in the
+controller (logic_bench).
 
 ## Benches
 
-CPU minutes are those of each run in the CI run on a clean clone of commit 4f31dd6 (one thread a run; 8 cores),
-whose figures equal those above but for the dac bench, whose clock start changed after it.
+CPU minutes are those of each run in the same CI run (one thread a run, 8 cores).
 
-| bench | rows | runs | CPU minutes a run |
+| bench | rows | runs | minutes a run |
 |---|---|---|---|
-| top | function_tt, function, wake_error, power, words, samp_in_decisions, power_converting | 3 | 37.0, 40.6, 30.6 (tt, ss_cold, ff_hot) |
-| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 7.5 to 8.1 |
-| skew | skew | 30 at ss_cold | 0.8 to 1.5 (36.4 in all) |
-| comp_offset | comp_offset | 30 at tt | 0.3 to 0.4 (11.1 in all) |
-| dac | dac_weights, dac_settling | 3, and 3 for the planted fault | 3.6 to 4.1 |
-| pd | pd_current | 1 | 7.5 |
-| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 1.0 to 1.1 |
-| sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.4 to 0.5 |
-| bias | bias_startup | 3 | 0.3 |
-| preamp_noise | preamp_noise | 3 | under 0.1 |
-| logic | logic_bench, logic_reset | 1 | under 0.1 (signoff sim on commit 95e8c2e, not CI) |
-| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.0 (signoff sim on commit 8f35ba1, not CI) |
-| model (its own signoff sim run, not CI) | sndr, offset_spur | 9, and 9 for the planted fault | about 2.2 (19.7 for the nine), of which the fits 1.8 to 2.4 |
+| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | 28.5, 30.6, 24.2 (tt, ss_cold, ff_hot), each with its post's model fit of about 3 |
+| model | sndr, offset_spur | 9, and 9 for the planted fault | 2.8 to 3.5 (the fits about 2.5 of it) |
+| skew | skew | 30 at ss_cold | 0.6 to 1.3 (25.3 in all) |
+| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 4.8 to 5.2 |
+| comp_offset | comp_offset | 30 at tt | 0.2 to 0.3 (8.1 in all) |
+| dac | dac_weights, dac_settling | 3, and 3 for the planted fault | 1.2 to 1.5 |
+| pd | pd_current | 1 | 2.1 |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.0 (eight threads) |
+| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 0.6 to 1.1 |
+| sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.5 to 0.6 |
+| bias | bias_startup | 3 | 0.2 to 0.3 |
+| preamp_noise, logic | preamp_noise; logic_bench, logic_reset | 3; 1 | under 0.1 |
 
-CI time: the `.ci/run` of commit f5176f5 took 3050 s on 8 cores and 220 CPU minutes (commit 4f31dd6: 2957 s and
-217 minutes), over the 30 minutes and 150 CPU minutes planned. On a 2-core machine that is about 110 minutes of
-wall time, close to the 120 minutes that CI has. The three top runs alone take 108 CPU minutes and set the wall time; the attempts to shorten them are in
-the design notes, and signoff/pending keeps the miss.
+A run's minutes are its wall time in that CI run, from its folder's file times; each simulation is one thread,
+so they stand for its CPU time under CI's load. signoff runs the planted faults after the rows, 13 minutes
+in that run, most of it the model's nine runs for cdac_bit2_unit.
+
+CI time: that `.ci/run` took 3001 s on 8 cores and 201 CPU minutes (12078 s). The bars are 30 minutes on 8
+cores and under 200 CPU minutes, and both are missed: the CPU time by about a minute and the wall time by 20
+minutes. The rows take 36 minutes, set by the ss_cold top run with its post's fit, and the faults 13 minutes
+after them. On a 2-core machine the 201 CPU minutes would take about 100 minutes of the 120 that CI has. The
+attempts to shorten the runs are in the design notes, and signoff/pending keeps both misses. The first CI run
+of this work (commit 486a2a0, 2971 s and 199 CPU minutes) failed: the stock flow joined the calling make's job
+server and stopped, and one fit of the patched copy stopped, so the sndr fault was not caught. Both are mended
+(design notes).
 
 ## Running it
 
@@ -169,8 +158,9 @@ stands in signoff/pending, which lists what is not met or not built yet.
 | `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
 
 `.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
-time. It expects ngspice 45 with vlnggen, Verilator, Icarus Verilog (the model), KLayout's Python module, the IHP SG13G2 kit under
-$PDK_ROOT and `signoff` as installed on the project's machines.
+time. It expects ngspice 45 with vlnggen, Verilator, Icarus Verilog (the model and the logic bench), KLayout's Python
+module, Yosys and OpenROAD-flow-scripts at $FLOW_HOME, the IHP SG13G2 kit under $PDK_ROOT and `signoff` as
+installed on the project's machines. The model's fit needs numpy alone, so scipy is not installed.
 
 ## Layout of the repository
 
@@ -181,8 +171,9 @@ $PDK_ROOT and `signoff` as installed on the project's machines.
 | rtl/ | the controller and its co-simulation wrapper |
 | flow/ | the controller's flow script, its ORFS configuration, SDC and report script |
 | benches/ | ngspice decks, one a row, their includes and post scripts |
-| twinsar/ | Python measurement code: FFT metrics, word decoding, the staircase levels, DAC weights |
+| model/ | the real-number SystemVerilog model of both channels, around the controller |
+| twinsar/ | Python: FFT metrics, word decoding, the staircase levels, DAC weights, the model's fit and bench, the equalizer, plots |
 | runs/ | configurations of the runs outside CI (crossed corners, PD pulse, delay sweep) |
 | signoff/ | the sign-off configurations (twinsar, and the drawn sampler and comparator), the locked limits copies and the pending list |
-| doc/ | design review record, review status, design notes, plots |
+| doc/ | datasheet, design review record, review status, design notes, plots |
 | tests/ | pytest cases; tests/cases holds the inputs the project wrote, tests/faults the planted faults |

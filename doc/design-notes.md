@@ -194,6 +194,9 @@ folders were scratch folders under build/.
     60 cycles at 400 ps: 1.91 uA at ff_hot as before. Run: pd at ff_hot.
   - `make check` runs the three configurations side by side, so that the drawn cells' configurations no longer
     wait for the whole circuit.
+  - With the model, logic and flow added, CI took 3001 s and 201 CPU minutes (clean clone of commit e93eb34),
+    against 30 minutes and 200 CPU minutes. The top runs took 24 to 31 minutes with their posts' fits, the
+    model's nine runs 28.5 and the planted sndr fault's nine as many again, after the rows. Both bars stay open.
 
 ## Drawn comparator
 

@@ -3,7 +3,7 @@
 The design review of the plan (R1 to R10), its second round (S1 to S3) and the review of the first whole circuit
 (T1 to T7) are recorded case by case in the design review record. This table gives each finding's state today and
 the run that shows it. Unless a row names another run, figures are from `.ci/run` on a clean clone of commit
-f5176f5 with an empty HOME, where the sampler and the comparator are simulated from their extracted layouts
+e93eb34 with an empty HOME, where the sampler and the comparator are simulated from their extracted layouts
 (capacitance only) and the other cells from the schematic with estimated wire loads.
 
 | id | finding | shown by | status |
@@ -15,16 +15,16 @@ f5176f5 with an empty HOME, where the sampler and the comparator are simulated f
 | R5 | hold has one owner, break-before-make both ways | sampler bench rows hold_after_switches, hold_before_switches, top_plate_first; sampler_timing in the drawn sampler's own configuration | closed: hold rises 656 to 1280 ps after the switches are off and falls 920 to 1301 ps before they turn on; the switches open 830 to 1656 ps after the top-plate switch |
 | R6 | bias start-up against the power-down clamp | bias bench at every corner; pd bench at ff_hot | closed: 56.0 to 69.0 ns from both events (bias bench, every corner) |
 | R7 | latch input common mode at ss_cold | comparator bench over held top-plate CM 0.78 to 0.90 V; comp_offset | closed: 0.94 ns at ss_cold on the extracted comparator, no wrong decision; offset sigma 2.22 mV over 30 samples at tt. The tail Vdsat budget line (80 mV) is missed at 90 mV, listed in signoff/pending |
-| R8 | reset and wake-up | top bench starts with PD high; PD-pulse run | closed for the benches: wake_error at most 1 LSB at every corner. The logic bench (PD at every clock phase) and the reset test are not built yet |
-| R9 | SNDR budget | sndr (model) and preamp_noise | open: the model is not built; measured items are in the README's budget table |
+| R8 | reset and wake-up | top bench starts with PD high; PD-pulse run; logic bench and Icarus reset test | closed: wake_error at most 1 LSB at every corner; logic bench 0 failures over 193 wakes with PD raised at every frame position and released at 16 clock phases; reset test 0 unknown outputs |
+| R9 | SNDR budget | sndr (model bench, 3 mismatch samples a corner) and preamp_noise | closed: worst SNDR 53.56 dB (ff_hot) against 50; the datasheet gives the budget with each item measured |
 | R10 | CI time | `.ci/run` prints its wall and CPU time | open: see T7 |
 | S1 | two bottom-plate nets a bit | 18 nets and TGs a side in sampler and cdac; top bench | fixed: 16 words within 1 LSB at every corner |
-| S2 | noise missing from the model fit | sndr (model) | not built yet: the rule is listed in signoff/pending (review_s2_model_noise) |
+| S2 | noise missing from the model fit | sndr (model) | closed: the model bench runs .noise at its corner, fits comparator delay from the offset search's decision times, and adds seeded comparator noise at every decision and kT/C at every sample, each printed as an estimate |
 | S3 | THD read from raw top plates measures the preamp | sampler bench applies each sample's code | fixed: the sampler bench applies each code; a raw reading at tt gave -72.1 against -83.6 dBc on the schematic (design notes) |
 | T1 | the DAC returned to mid on the other channel's decision edge | controller: up/dn registers clear on the falling edge while track is high; top bench levels 3 and 6 give the victim 0.5 LSB at that decision; `make delay-sweep` | closed: exact codes for both victims at every corner; the delay sweep at tt (schematic, before the clock path was resized) kept both victims right at 0, 0.1, 0.2 and 0.3 ns, with a 0.28 mV top-plate move at the other channel's frame edge |
-| T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.004 LSB and slowest settling 5.03 ns (ss_cold); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
+| T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.004 LSB and slowest settling 5.06 ns (ss_cold, 200 ps maximum step); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
 | T3 | skew was read at samp, at tt, on three samples | skew bench, 30 samples at ss_cold on the extracted sampler | closed after the clock path was resized: sigma 5.9 ps, mean plus and minus 3 sigma -18.9 to 16.5 ps (22.3 ps sigma before) |
 | T4 | comparator benches missed the held top-plate CM | top bench prints it; comparator and offset benches held through transistor switches | closed: decisions see 0.810 to 0.884 V in the whole circuit; the comparator bench covers 0.784 to 0.909 V |
 | T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
-| T6 | wake-up only from power-up | `make pd-pulse` at ss_cold | closed for the whole circuit: 9 words at their ideal codes, 0 LSB after the second release (schematic, before the clock path was resized); the logic bench is not built yet |
-| T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: the top bench takes 31 to 41 CPU minutes a corner on the drawn cells and CI stays over its 30 minutes and 150 CPU minutes (README, signoff/pending) |
+| T6 | wake-up only from power-up | `make pd-pulse` at ss_cold; logic bench | closed: 9 words at their ideal codes, 0 LSB after the second release (schematic, before the clock path was resized); the logic bench raises PD at each of the 12 frame positions and releases it at 16 clock phases, 0 failures |
+| T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: CI took 3001 s and 201 CPU minutes on commit e93eb34 against 30 minutes and 200 CPU minutes; the top bench takes 24 to 31 minutes a corner with its post's fit (README, signoff/pending) |
