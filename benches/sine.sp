@@ -1,0 +1,45 @@
+twinsar whole circuit on a coherent sine near Nyquist: 64 words against an ideal quantizer and the model
+
+* 31 cycles in 64 words at 10 MS/s (4.84375 MHz) at -1 dBFS; each channel's 32 words hold 31 cycles too, so
+* both channels' records are coherent. The common mode ramps with VDD and the sine starts once the ramp ends.
+.param t_pd = 300n
+.include benches/macro.inc
+.param f_in = {31/64*10e6}
+.param a_side = {0.4*pow(10, -1/20)/2}
+.param t_end = {t_pd + 452*tclk}
+
+* INPUT
+vincm cm_src 0 pwl(0 0 200n {vcm})
+vinp vinp_src cm_src sin(0 {a_side} {f_in} 200n)
+vinn vinn_src cm_src sin(0 {-a_side} {f_in} 200n)
+
+* PROBES
+* the reference pins, both channels' hold, top plates and comparator clocks, and the shared bias line
+.save v(vinp) v(vinn) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
++ v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel1.topp) v(xcore.xchannel1.topn)
++ v(xcore.xchannel0.hold) v(xcore.xchannel1.hold) v(xcore.xchannel0.cclk) v(xcore.xchannel1.cclk)
++ v(xcore.vbn) v(vdd) v(vrefp) v(vrefn) i(vvrefp) i(vvrefn)
+.tran 100p {t_end} 0 1n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+let samp0 = v(xcore.xchannel0.samp)
+let samp1 = v(xcore.xchannel1.samp)
+let topp0 = v(xcore.xchannel0.topp)
+let topn0 = v(xcore.xchannel0.topn)
+let topp1 = v(xcore.xchannel1.topp)
+let topn1 = v(xcore.xchannel1.topn)
+let hold0 = v(xcore.xchannel0.hold)
+let hold1 = v(xcore.xchannel1.hold)
+let cclk0 = v(xcore.xchannel0.cclk)
+let cclk1 = v(xcore.xchannel1.cclk)
+let vbn = v(xcore.vbn)
+let i_vrefp = -i(vvrefp)
+let i_vrefn = -i(vvrefn)
+wrdata words.txt vinp vinn samp0 samp1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ topp0 topn0 topp1 topn1 hold0 hold1 cclk0 cclk1 vbn vrefp vrefn i_vrefp i_vrefn
+.endc
+.end
