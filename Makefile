@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 OUT ?= build/signoff
 JOBS ?= 3
 
-.PHONY: all top model test check signoff pytest clean crossed pd-pulse delay-sweep levels
+.PHONY: all top model test check signoff pytest clean crossed pd-pulse delay-sweep levels sine
 
 all: cosim layout
 
@@ -28,6 +28,14 @@ model: layout
 # Their results are recorded in doc/crossed-corners.md and the design notes.
 crossed: cosim
 	signoff run runs/crossed.toml --out $(OUT)/crossed -j $(JOBS)
+
+# A coherent sine near Nyquist through the whole circuit at each corner, against an ideal quantizer of its own
+# sampled inputs and the model; about 80 CPU minutes a corner.
+SINE_CORNERS := tt ss_cold ff_hot
+sine: $(patsubst %,sine-%,$(SINE_CORNERS))
+
+sine-%: cosim layout
+	signoff sim runs/outside.toml sine --corner $* --out $(OUT)/sine/$*
 
 pd-pulse: cosim
 	signoff sim runs/outside.toml pd_pulse --corner ss_cold --out $(OUT)/pd-pulse -j 1

@@ -18,10 +18,11 @@ module twinsar_model (
   //   v_s    = x + sample_offset[c] + d2[c] * x^2 + d3[c] * x^3 + n_ktc       n_ktc ~ N(0, ktc[c])
   // The held top plates (comparator input, topn - topp) carry the sampled charge less the DAC's moves:
   //   r      = gain[c] * v_s - sum_k up_k * up_step[c][k] + sum_k dn_k * dn_step[c][k]
-  // Each comparator clock edge decides on
+  // Each rising clock edge with cmp_en latched decides on
   //   e      = r - offset[c] + n_cmp                                           n_cmp ~ N(0, noise[c])
-  // and its SR latch settles after the regeneration time of a latch with a fitted time constant:
-  //   t_d    = delay_1mv[c] + tau[c] * ln(1 mV / |e|)
+  // and its SR latch settles after the clock gate's comparator clock delay and the regeneration time of a
+  // latch with a fitted time constant:
+  //   t_d    = cclk_delay[c] + delay_1mv[c] + tau[c] * ln(1 mV / |e|)
   // The controller reads the latch on the next falling clock edge; a decision that has not settled by then
   // reads as the wrong one. The DAC steps, offset and noise are in volts at the comparator's input, x, v_s,
   // sample_offset and ktc in volts at the macro's input; each comes from its own fit, with no default value.
@@ -31,7 +32,8 @@ module twinsar_model (
   // PARAMETER READING
   // +params=PATH names the file that twinsar/fit.py writes: one "name value" pair a line, SI units (V, s),
   // a line starting with # is a comment. Names, c = 0 or 1 and k = 0 to 7:
-  //   gain_c  up_c_k  dn_c_k  offset_c  noise_c  delay_1mv_c  tau_c  skew_c  sample_offset_c  d2_c  d3_c  ktc_c
+  //   gain_c  up_c_k  dn_c_k  offset_c  noise_c  delay_1mv_c  tau_c  cclk_delay_c  skew_c  sample_offset_c  d2_c
+  //   d3_c  ktc_c
   // Missing plusarg, file or name is fatal. +seed=N seeds every random term.
   localparam int MAX_ENTRIES = 512;
   string names[0:MAX_ENTRIES-1];
@@ -50,7 +52,7 @@ module twinsar_model (
     return fitted($sformatf("%s_%0d", name, c));
   endfunction
 
-  real gain[2], offset[2], noise[2], delay_1mv[2], tau[2], skew[2], sample_offset[2], d2[2], d3[2], ktc[2];
+  real gain[2], offset[2], noise[2], delay_1mv[2], tau[2], cclk_delay[2], skew[2], sample_offset[2], d2[2], d3[2], ktc[2];
   real up_step[2][8], dn_step[2][8];
 
   initial begin : read_parameters
@@ -78,6 +80,7 @@ module twinsar_model (
       noise[c]         = channel_fitted("noise", c);
       delay_1mv[c]     = channel_fitted("delay_1mv", c);
       tau[c]           = channel_fitted("tau", c);
+      cclk_delay[c]    = channel_fitted("cclk_delay", c);
       skew[c]          = channel_fitted("skew", c);
       sample_offset[c] = channel_fitted("sample_offset", c);
       d2[c]            = channel_fitted("d2", c);
@@ -87,7 +90,7 @@ module twinsar_model (
         up_step[c][k] = fitted($sformatf("up_%0d_%0d", c, k));
         dn_step[c][k] = fitted($sformatf("dn_%0d_%0d", c, k));
       end
-      if (gain[c] <= 0.0 || noise[c] < 0.0 || ktc[c] < 0.0 || tau[c] < 0.0)
+      if (gain[c] <= 0.0 || noise[c] < 0.0 || ktc[c] < 0.0 || tau[c] < 0.0 || cclk_delay[c] < 0.0)
         $fatal(1, "twinsar_model: %s: channel %0d has a gain, noise or time constant out of range", path, c);
     end
   end
@@ -176,7 +179,7 @@ module twinsar_model (
       residue    = gain[c] * sampled[c] - moved;
       decided[c] = residue - offset[c] + noise[c] * normal();
       outcome    = decided[c] > 0.0;
-      settle[c]  = delay_1mv[c] + tau[c] * $ln(1e-3 / ($abs(decided[c]) + 1e-30));
+      settle[c]  = cclk_delay[c] + delay_1mv[c] + tau[c] * $ln(1e-3 / ($abs(decided[c]) + 1e-30));
       // A latch still undecided at 10 ns is read wrong at 60 MHz anyway; the limit keeps its late update
       // before the next decision edge, 16.7 ns on.
       if (settle[c] < 0.0) settle[c] = 0.0;

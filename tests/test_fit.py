@@ -155,6 +155,19 @@ def test_skew_in_both_orders(gates, expected):
     assert fit.skew([f"fit_gates {gates[0]:.12g} {gates[1]:.12g}"]) == pytest.approx(expected, abs=1e-16)
 
 
+@pytest.mark.parametrize("edges, expected", [((10e-9, 13.9e-9, 14.1e-9), [3.9e-9, 4.1e-9]),
+                                             ((10e-9, 14.1e-9, 13.9e-9), [4.1e-9, 3.9e-9])])
+def test_comparator_clock_delays_in_both_orders(edges, expected):
+    line = "fit_cclk " + " ".join(f"{edge:.12g}" for edge in edges)
+    assert fit.comparator_clock_delays([line]) == pytest.approx(expected, abs=1e-16)
+
+
+@pytest.mark.parametrize("line", ["fit_cclk 10e-9 9e-9 14e-9", "fit_cclk 10e-9 14e-9", "fit_cclk 1 nan 2", "fit_gates 1 2"])
+def test_comparator_clock_delay_lines_are_checked(line):
+    with pytest.raises(fit.FitError):
+        fit.comparator_clock_delays([line])
+
+
 # SOURCES
 
 def test_front_sources_code_each_sample_near_balance():

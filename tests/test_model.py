@@ -79,6 +79,17 @@ def test_slow_decisions_count_as_late_and_wrong(program, tmp_path):
     assert list(rows[:, 1]) == [0 if code >= 256 else 511 for code in ideal[:, 1]]
 
 
+def test_a_late_comparator_clock_makes_decisions_late(program, tmp_path):
+    rows, late = run_model(program, params_with(tmp_path, cclk_delay_0=3e-9, cclk_delay_1=3e-9), 1,
+                           tmp_path / "words.txt", 64, SINE)
+    ideal, _ = run_model(program, IDEAL, 1, tmp_path / "ideal.txt", 64, SINE)
+    assert list(rows[:, 1]) == list(ideal[:, 1])
+    rows, late = run_model(program, params_with(tmp_path, cclk_delay_0=9e-9, cclk_delay_1=9e-9), 1,
+                           tmp_path / "words.txt", 64, SINE)
+    assert late and all(int(count) > 0 for count in late[0].split("=")[1].split())
+    assert list(rows[:, 1]) == [0 if code >= 256 else 511 for code in ideal[:, 1]]
+
+
 def test_missing_parameter_is_fatal(program, tmp_path):
     params = params_with(tmp_path, skew_1=None)
     with pytest.raises(ModelError, match="skew_1 is not in the params file"):
@@ -98,4 +109,4 @@ def test_ideal_params_file_is_ideal():
             assert float(values[f"up_{channel}_{bit}"]) == pytest.approx(0.8 / 512 * 2**bit, rel=1e-12)
             assert float(values[f"dn_{channel}_{bit}"]) == pytest.approx(0.8 / 512 * 2**bit, rel=1e-12)
     others = [name for name in values if not name.startswith(("gain_", "up_", "dn_"))]
-    assert len(others) == 18 and all(float(values[name]) == 0.0 for name in others)
+    assert len(others) == 20 and all(float(values[name]) == 0.0 for name in others)

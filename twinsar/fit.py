@@ -155,6 +155,15 @@ def skew(lines):
     return gate1 - gate0
 
 
+def comparator_clock_delays(lines):
+    """Each clock gate's comparator clock rising edge less the clk_int edge that it follows (s)."""
+    clock, cclk0, cclk1 = fit_lines(lines, "fit_cclk", 3)[-1]
+    delays = [cclk0 - clock, cclk1 - clock]
+    if not all(0.0 < delay < 8e-9 for delay in delays):
+        raise FitError(f"comparator clock delays {delays[0] * 1e9:.3f} and {delays[1] * 1e9:.3f} ns are out of range")
+    return delays
+
+
 # DAC STEPS NEAR BALANCE
 
 def main_controls():
@@ -394,6 +403,7 @@ def fit(folder, header, netlist, temperature_c):
 
     lines, cpu["skew"] = _run("skew", folder, header, netlist)
     channel_skew = skew(lines)
+    cclk_delays = comparator_clock_delays(lines)
 
     lines, cpu["front"] = _run("front", folder, header, netlist, {"front.inc": front_sources()})
     if "fit_front_done" not in "\n".join(lines):
@@ -413,6 +423,7 @@ def fit(folder, header, netlist, temperature_c):
         params[f"noise_{channel}"] = comparator_noise
         params[f"delay_1mv_{channel}"] = delays[channel][0]
         params[f"tau_{channel}"] = delays[channel][1]
+        params[f"cclk_delay_{channel}"] = cclk_delays[channel]
         params[f"skew_{channel}"] = channel_skew if channel else 0.0
         params[f"sample_offset_{channel}"] = figures["c0"] / figures["c1"]
         params[f"d2_{channel}"] = figures["c2"] / figures["c1"]

@@ -119,6 +119,7 @@ def main():
         print(f"sample_offset_{channel}_mv = {params[f'sample_offset_{channel}'] * 1e3:.4f}")
         print(f"decision_delay_1mv_{channel}_ns = {params[f'delay_1mv_{channel}'] * 1e9:.4f}")
         print(f"decision_tau_{channel}_ps = {params[f'tau_{channel}'] * 1e12:.2f}")
+        print(f"comparator_clock_delay_{channel}_ns = {params[f'cclk_delay_{channel}'] * 1e9:.4f}")
         steps = [params[f"{kind}_{channel}_{bit}"] / gains[channel] / LSB - 2**bit
                  for kind in ("up", "dn") for bit in range(8)]
         print(f"step_error_{channel}_lsb = {max(map(abs, steps)):.4f}")

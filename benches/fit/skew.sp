@@ -1,12 +1,14 @@
-fit: channel skew from both channels' top-plate switch gate edges at one sampling edge
+fit: channel skew from both channels' top-plate switch gate edges at one sampling edge, and the comparator
+* clock delay of each clock gate
 
 * The clock buffer, both channels' clock gates, samplers and comparators (in reset), and the bias cell, as
 * in the skew bench, but both channels track from rising edge 2 to 3 and sample on the same falling edge
-* 3.5: the two clock paths race from one clk_int edge, and the run is a third as long. Edges are counted
+* 3.5: the two clock paths race from one clk_int edge, and the run is a third as long. cmp_en rises on edge 4,
+* so that each clock gate's comparator clock rises once, after rising edge 5 of clk_int. Edges are counted
 * from 0 at tclk/4; VDD ramps in 20 ns with PD high, and PD falls before edge 2.
 .param tclk = {1/60e6}
 .func edge(n) {tclk/4 + n*tclk + 0.3n}
-.param t_end = {tclk/4 + 3.5*tclk + 2n}
+.param t_end = {tclk/4 + 5*tclk + 8n}
 
 * CDAC ARRAY
 * The cdac's array lumped a bottom-plate net, with its top-plate wire estimates and its first hold inverter
@@ -80,7 +82,7 @@ rpd pd_src pd 50
 vtrack track_src 0 pwl(0 0 {edge(2)} 0 {edge(2)+150p} {vdd} {edge(3)} {vdd} {edge(3)+150p} 0)
 rtrack0 track_src track0 1k
 rtrack1 track_src track1 1k
-vcmp_en cmp_en_src 0 0
+vcmp_en cmp_en_src 0 pwl(0 0 {edge(4)} 0 {edge(4)+150p} {vdd})
 rcmp_en0 cmp_en_src cmp_en0 1k
 rcmp_en1 cmp_en_src cmp_en1 1k
 
@@ -115,8 +117,9 @@ xcomparator1 topn1 topp1 cclk1 cmp1 cmpb1 vbn vdd 0 comparator
 ccmp1 cmp1 0 10f
 
 .csparam vhalf = {vdd/2}
+.csparam before_fifth = {tclk/4 + 5*tclk - 2n}
 .options method=gear reltol=1e-3
-.save v(xsampler0.gtop) v(xsampler1.gtop)
+.save v(xsampler0.gtop) v(xsampler1.gtop) v(clk_int) v(cclk0) v(cclk1)
 .tran 50p {t_end} 0 200p
 
 .control
@@ -124,5 +127,9 @@ run
 meas tran gate0 when v(xsampler0.gtop)=$&vhalf rise=1 td=50n
 meas tran gate1 when v(xsampler1.gtop)=$&vhalf rise=1 td=50n
 echo "fit_gates $&gate0 $&gate1"
+meas tran clock5 when v(clk_int)=$&vhalf rise=1 td=$&before_fifth
+meas tran cclk0 when v(cclk0)=$&vhalf rise=1
+meas tran cclk1 when v(cclk1)=$&vhalf rise=1
+echo "fit_cclk $&clock5 $&cclk0 $&cclk1"
 .endc
 .end

@@ -1,0 +1,103 @@
+"""SINAD of the whole circuit on a coherent sine against an ideal quantizer of its own sampled inputs, and the
+model's words on the same inputs."""
+
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.getcwd())
+
+from top_post import run_header  # noqa: E402
+from twinsar.fit import FitError, fit, params_text  # noqa: E402
+from twinsar.metrics import RecordError, analyse  # noqa: E402
+from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
+from twinsar.words import LSB, crossings, decode, ideal_code, read_table  # noqa: E402
+
+WORDS = 64
+CYCLES = 31
+PERIOD = 1 / 60e6
+GATES = ["gtop0", "gtop1"]
+
+
+def sampled_inputs(table, words, vdd):
+    """Differential input at each word's sampling instant: its channel's top-plate switch gate crossing mid-supply
+    after samp falls, where the sampled charge is fixed."""
+    time, values = table["time"], []
+    for word in words:
+        rises = crossings(time, table[f"gtop{word.channel}"], vdd / 2, rising=True)
+        after = rises[(rises > word.sampled_at) & (rises < word.sampled_at + 2e-9)]
+        if after.size != 1:
+            raise RecordError(f"{after.size} top-plate gate edges within 2 ns of the sampling edge at "
+                              f"{word.sampled_at * 1e9:.2f} ns")
+        values.append(float(np.interp(after[0], time, table["vinp"] - table["vinn"])))
+    return np.array(values)
+
+
+def sinad(codes):
+    return analyse((np.asarray(codes) - 255.5) * LSB, WORDS, CYCLES, full_scale=0.4)
+
+
+def model_codes(inputs, channels):
+    """The model, fitted at this corner with its noise terms at zero, on the sampled inputs in the same order."""
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if not os.path.isfile(header):
+        header = run_header(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not os.path.isfile(netlist):
+        netlist = folder / "cells.spice"
+    try:
+        params, _, _ = fit(folder / "model_fit", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+        for name in list(params):
+            if name.startswith(("noise_", "ktc_")):
+                params[name] = 0.0
+        params_path = folder / "model_sine.params"
+        params_path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
+        levels = folder / "model_levels.txt"
+        levels.write_text("".join(f"{value:.9g}\n" for value in inputs))
+        rows, _ = run_model(build(folder), params_path, 1, folder / "model_words.txt", len(inputs),
+                            [f"+levels={levels}"])
+    except (FitError, ModelError) as error:
+        raise RecordError(f"model: {error}") from None
+    if [channel for channel, _ in rows] != list(channels):
+        raise RecordError("the model's words do not come from the circuit's channels in the same order")
+    return np.array([int(code) for _, code in rows])
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), GATES)
+    words = decode(table, vdd, PERIOD)
+    if len(words) != WORDS:
+        raise RecordError(f"{len(words)} words, {WORDS} expected")
+    channels = [word.channel for word in words]
+    if channels != [number % 2 for number in range(WORDS)]:
+        raise RecordError("the words do not alternate from channel 0")
+
+    inputs = sampled_inputs(table, words, vdd)
+    circuit = np.array([word.code for word in words])
+    ideal = np.array([ideal_code(value) for value in inputs])
+    model = model_codes(inputs, channels)
+    for number, word in enumerate(words):
+        print(f"word {number:2d}: channel {word.channel} input {inputs[number] * 1e3:8.3f} mV "
+              f"circuit {circuit[number]:3d} ideal {ideal[number]:3d} model {model[number]:3d}")
+
+    measured, reference = sinad(circuit), sinad(ideal)
+    print(f"sinad_db = {measured['sndr_db']:.2f}")
+    print(f"ideal_sinad_db = {reference['sndr_db']:.2f}")
+    print(f"sinad_loss_db = {reference['sndr_db'] - measured['sndr_db']:.2f}")
+    print(f"sfdr_db = {measured['sfdr_db']:.2f}")
+    for channel in (0, 1):
+        own = np.array(channels) == channel
+        print(f"ideal_error_ch{channel}_lsb = {np.max(np.abs(circuit[own] - ideal[own]))}")
+    print(f"ideal_error_lsb = {np.max(np.abs(circuit - ideal))}")
+    print(f"model_diff_lsb = {np.max(np.abs(model - circuit))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RecordError, KeyError) as error:
+        sys.exit(f"sine_post: {error}")
