@@ -21,6 +21,7 @@ module twinsar_ctrl (
   localparam int FRAME = 12;
   localparam int CHANNEL_OFFSET = 6;
   localparam int FIRST_FRAME_EDGE = 60;  // counted from the first rising edge after PD falls
+  localparam int WAKE_TRACK_EDGE = 30;   // both channels track from this rising edge to two edges later
 
   // RESET SYNCHRONIZER
   // PD sets both flops at once; its release reaches the rest of the logic after two rising edges.
@@ -54,6 +55,16 @@ module twinsar_ctrl (
       end
     end
 
+  // WAKE TRACK
+  // Through power-down the top plates float far from VREFP. Both channels track once together, after the
+  // bias has settled and with no decision under way, and hold that sample: each first track of a frame then
+  // draws a steady track's reference charge, and the 28 cycles before channel 0's first frame let the
+  // references and vbn settle from this track.
+  logic wake_track_start, wake_track_end;
+
+  assign wake_track_start = wake == 6'(WAKE_TRACK_EDGE - 3);
+  assign wake_track_end   = wake == 6'(WAKE_TRACK_EDGE - 1);
+
   logic [1:0][3:0] position;  // number of the coming rising edge in each channel's frame
   logic [1:0]      start;
   logic [1:0]      cmp;
@@ -82,6 +93,10 @@ module twinsar_ctrl (
       end else if (start[c]) begin
         track[c]  <= 1'b1;
         active[c] <= 1'b1;
+      end else if (wake_track_start) begin
+        track[c] <= 1'b1;
+      end else if (wake_track_end) begin
+        track[c] <= 1'b0;
       end else if (active[c] && position[c] == 4'd2) begin
         track[c]     <= 1'b0;
         cmp_en[c]    <= 1'b1;
