@@ -29,8 +29,10 @@ model: layout
 crossed: cosim
 	signoff run runs/crossed.toml --out $(OUT)/crossed -j $(JOBS)
 
-pd-pulse: cosim
-	signoff sim runs/outside.toml pd_pulse --corner ss_cold --out $(OUT)/pd-pulse -j 1
+PD_CORNERS ?= tt,ss_cold,ff_hot
+
+pd-pulse: cosim layout
+	signoff sim runs/outside.toml pd_pulse pd_long --corner $(PD_CORNERS) --out $(OUT)/pd-pulse -j $(JOBS)
 
 delay-sweep: cosim
 	signoff sim runs/outside.toml delay_sweep --corner tt --at output_delay=0,1e-10,2e-10,3e-10 \

@@ -2,18 +2,22 @@
 * own input drivers on vinp_src and vinn_src, then includes this file.
 .include spice/twinsar_core.spice
 .param tclk = {1/60e6}
+* A deck that sets up_at_start = 1 (and a short t_ramp) after this file starts with VDD, the references and PD
+* already up.
+.param up_at_start = 0
+.param t_ramp = 200n
 
 * SUPPLY
 * VDD ramps over 200 ns while PD is high, through the 1 ohm of the supply. A 50 ns ramp stopped with 'timestep
 * too small' once the benches took a 1 ns maximum step.
-vsupply vdd_src 0 pwl(0 0 200n {vdd})
+vsupply vdd_src 0 pwl(0 {up_at_start*vdd} {t_ramp} {vdd})
 rsupply vdd_src vdd 1
 
 * REFERENCES
 * They ramp with VDD and stay below it, so no p+ source on VREFP forward-biases its n-well.
-vvrefp vrefp_src 0 pwl(0 0 200n {vrefp})
+vvrefp vrefp_src 0 pwl(0 {up_at_start*vrefp} {t_ramp} {vrefp})
 rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 pwl(0 0 200n {vrefn})
+vvrefn vrefn_src 0 pwl(0 {up_at_start*vrefn} {t_ramp} {vrefn})
 rvrefn vrefn_src vrefn 50
 
 * INPUT
@@ -26,7 +30,7 @@ rclk clk_src clk 50
 * A second pulse lies past the end of the run unless a deck sets t_pd_again and t_pd_release after this file.
 .param t_pd_again = 1
 .param t_pd_release = 2
-vpd pd_src 0 pwl(0 0 200n {vdd} {t_pd} {vdd} {t_pd+200p} 0 {t_pd_again} 0 {t_pd_again+200p} {vdd}
+vpd pd_src 0 pwl(0 {up_at_start*vdd} {t_ramp} {vdd} {t_pd} {vdd} {t_pd+200p} 0 {t_pd_again} 0 {t_pd_again+200p} {vdd}
 + {t_pd_release} {vdd} {t_pd_release+200p} 0)
 rpd pd_src pd 50
 
