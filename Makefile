@@ -37,8 +37,10 @@ sine: $(patsubst %,sine-%,$(SINE_CORNERS))
 sine-%: cosim layout
 	signoff sim runs/outside.toml sine --corner $* --out $(OUT)/sine/$*
 
-pd-pulse: cosim
-	signoff sim runs/outside.toml pd_pulse --corner ss_cold --out $(OUT)/pd-pulse -j 1
+PD_CORNERS ?= tt,ss_cold,ff_hot
+
+pd-pulse: cosim layout
+	signoff sim runs/outside.toml pd_pulse pd_long --corner $(PD_CORNERS) --out $(OUT)/pd-pulse -j $(JOBS)
 
 delay-sweep: cosim
 	signoff sim runs/outside.toml delay_sweep --corner tt --at output_delay=0,1e-10,2e-10,3e-10 \
