@@ -84,7 +84,11 @@ xmp_cclk cclk cclk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps
 xmn_cclk cclk cclk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as above
 
 * WIRE LOAD
-* estimates: samp runs about 100 um to the sampler's input buffer, cclk about 50 um to the comparator
+* estimates: samp runs about 100 um to the sampler's input buffer, cclk about 50 um to the comparator, track and
+* cmp_en about 100 um from the controller. Without the last two, ngspice stopped with 'timestep too small' at
+* the delayed comparator clock, naming track0.
 cwire_samp samp vss 10f
 cwire_cclk cclk vss 5f
+cwire_track track vss 10f
+cwire_cmp_en cmp_en vss 10f
 .ends

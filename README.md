@@ -22,7 +22,7 @@ switches' signal-dependent injection can reach it.
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
-| VINP, VINN | input | differential input, each side 0.4 to 0.8 V, common mode 0.6 V +- 25 mV |
+| VINP, VINN | input | differential input, each side 0.4 to 0.8 V, common mode 0.6 V +- 25 mV; never more than 0.3 V above VDD, also while VDD ramps, or the input switches' p+ sources forward-bias their n-wells |
 | VREFP, VREFN | input | 0.8 V and 0.4 V references; VREFP also holds the top plates while tracking. Apply them with VDD or after it, never more than 0.3 V above VDD, or the p+ sources on VREFP forward-bias their n-wells |
 | VCM | input | 0.6 V for the input driver's common mode; no switch inside the macro touches it |
 | CLK | input | 60 MHz; may keep running in power-down |

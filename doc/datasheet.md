@@ -23,7 +23,7 @@ commit e93eb34 with an empty HOME (2026-12-20).
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | analog supply, 1.08 to 1.32 V |
-| VINP, VINN | input | differential input, each side 0.4 to 0.8 V, common mode 0.6 V +- 25 mV |
+| VINP, VINN | input | differential input, each side 0.4 to 0.8 V, common mode 0.6 V +- 25 mV; never more than 0.3 V above VDD, also while VDD ramps, or the input switches' p+ sources forward-bias their n-wells |
 | VREFP, VREFN | input | 0.8 V and 0.4 V references; VREFP also holds the top plates while tracking |
 | VCM | input | 0.6 V for the input driver's common mode; no switch inside the macro touches it |
 | CLK | input | 60 MHz; may keep running in power-down |
@@ -50,7 +50,9 @@ reference through 50 ohm with no decoupling inside the macro, and VDD through 1 
 
 **Supply order.** PD must be 1 while VDD ramps, because it is the controller's only reset. Apply VREFP and
 VREFN with VDD or after it, never more than 0.3 V above VDD, or the p+ sources on VREFP forward-bias their
-n-wells. The whole-circuit bench ramps VDD and both references together over 200 ns and releases PD 100 ns later.
+n-wells. The same holds for VINP and VINN, whose input switches have their p+ on the pins: an input driver
+that comes up before VDD must hold the inputs within 0.3 V of it. The whole-circuit benches ramp VDD, both
+references and the inputs' common mode together over 200 ns and release PD 100 ns later.
 
 ## Electrical characteristics
 
