@@ -18,19 +18,17 @@ twinsar controller output delay against the other channel's frame edge: both cha
 .func step(l) {t_pd + (59.5 + 6*l)*tclk}
 
 * INPUT LEVELS
-* codes 501, 352, 7, 503, 159, 319
-vinp vinp_src 0 pwl(0 {vcm+sweep_0/2}
-+ {step(1)} {vcm+sweep_0/2} {step(1)+200p} {vcm+sweep_1/2}
-+ {step(2)} {vcm+sweep_1/2} {step(2)+200p} {vcm+sweep_2/2}
-+ {step(3)} {vcm+sweep_2/2} {step(3)+200p} {vcm+sweep_3/2}
-+ {step(4)} {vcm+sweep_3/2} {step(4)+200p} {vcm+sweep_4/2}
-+ {step(5)} {vcm+sweep_4/2} {step(5)+200p} {vcm+sweep_5/2})
-vinn vinn_src 0 pwl(0 {vcm-sweep_0/2}
-+ {step(1)} {vcm-sweep_0/2} {step(1)+200p} {vcm-sweep_1/2}
-+ {step(2)} {vcm-sweep_1/2} {step(2)+200p} {vcm-sweep_2/2}
-+ {step(3)} {vcm-sweep_2/2} {step(3)+200p} {vcm-sweep_3/2}
-+ {step(4)} {vcm-sweep_3/2} {step(4)+200p} {vcm-sweep_4/2}
-+ {step(5)} {vcm-sweep_4/2} {step(5)+200p} {vcm-sweep_5/2})
+* codes 501, 352, 7, 503, 159, 319. The common mode ramps with VDD and the differential input from zero, so
+* neither input rises more than 0.3 V above VDD while it ramps.
+vincm cm_src 0 pwl(0 0 200n {vcm})
+vdiff vdiff 0 pwl(0 0 200n {sweep_0}
++ {step(1)} {sweep_0} {step(1)+200p} {sweep_1}
++ {step(2)} {sweep_1} {step(2)+200p} {sweep_2}
++ {step(3)} {sweep_2} {step(3)+200p} {sweep_3}
++ {step(4)} {sweep_3} {step(4)+200p} {sweep_4}
++ {step(5)} {sweep_4} {step(5)+200p} {sweep_5})
+einp vinp_src cm_src vdiff 0 0.5
+einn vinn_src cm_src vdiff 0 -0.5
 
 .save v(vinp) v(vinn) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)

@@ -10,8 +10,9 @@ twinsar power-down current with the clock running
 .csparam t_to = {t_to}
 
 * INPUT
-vinp vinp_src 0 {vcm + 0.1}
-vinn vinn_src 0 {vcm - 0.1}
+* Both inputs ramp with VDD, so neither rises more than 0.3 V above it while it ramps.
+vinp vinp_src 0 pwl(0 0 200n {vcm + 0.1})
+vinn vinn_src 0 pwl(0 0 200n {vcm - 0.1})
 
 .save v(vdd) i(vsupply) i(vvrefp) i(vvrefn) v(clk_int)
 .tran 100p {t_to} 0 1n
