@@ -7,7 +7,8 @@ module model_bench;
   // +words=N      words to write
   // +out=PATH     one word a line: channel, code
   // +amplitude=V +frequency=HZ   a sine, differential volts; or
-  // +levels=PATH  one differential level a line, each held from the sample before it to its own sample
+  // +levels=PATH  one differential level a line, optionally followed by its slope in V/s: the input at its
+  //               sampling edge, on a ramp from the sample before it (a held level without a slope)
   localparam real PERIOD = 1e12 / 60e6;   // ps
   localparam real PD_TIME = 200e3;        // ps of power-down before the release
 
@@ -20,12 +21,15 @@ module model_bench;
 
   int    words, written = 0, out, level_file, next_level = 0;
   real   amplitude, frequency;
-  real   levels[$];
+  real   levels[$], slopes[$];
+  realtime level_at;   // the sampling edge that the present level is set for
   string path;
   logic  sine;
 
   initial begin
-    real level;
+    real level, slope;
+    string line;
+    int count;
     if (!$value$plusargs("words=%d", words)) $fatal(1, "model_bench: +words=N is missing");
     if (!$value$plusargs("out=%s", path)) $fatal(1, "model_bench: +out=PATH is missing");
     out = $fopen(path, "w");
@@ -34,7 +38,12 @@ module model_bench;
       sine = 1'b0;
       level_file = $fopen(path, "r");
       if (level_file == 0) $fatal(1, "model_bench: cannot open %s", path);
-      while ($fscanf(level_file, "%f", level) == 1) levels.push_back(level);
+      while ($fgets(line, level_file)) begin
+        count = $sscanf(line, "%f %f", level, slope);
+        if (count <= 0) continue;
+        levels.push_back(level);
+        slopes.push_back(count == 2 ? slope : 0.0);
+      end
       if (levels.size() < words) $fatal(1, "model_bench: %s has %0d levels, %0d words asked", path, levels.size(), words);
       vin = levels[0];
     end else if ($value$plusargs("amplitude=%f", amplitude) && $value$plusargs("frequency=%f", frequency)) begin
@@ -67,11 +76,24 @@ module model_bench;
     $fatal(1, "model_bench: %0d of %0d words by the end of their time", written, words);
   end
 
-  // HELD LEVELS
+  // LEVELS
+  // Each level is the input at its sampling edge, on a ramp of its slope set up at the edge before: channel 0
+  // samples first 2.5 periods after READY rises, and each later sample 6 periods after the one before.
+  task automatic set_level(input int number, input realtime at);
+    level_at  = at;
+    vin_slope = slopes[number];
+    vin       = levels[number] - slopes[number] * (at - $realtime) * 1e-12;
+  endtask
+
+  always @(posedge ready) if (!sine) set_level(0, $realtime + 2.5 * PERIOD);
+
   always @(negedge dut.samp[0] or negedge dut.samp[1])
-    if (!sine && ready) begin
+    if (!sine && ready && next_level < levels.size()) begin
+      if ($realtime < level_at - 1.0 || $realtime > level_at + 1.0)
+        $fatal(1, "model_bench: a sampling edge at %0.1f ps, level %0d set for %0.1f ps", $realtime, next_level,
+               level_at);
       next_level++;
-      if (next_level < levels.size()) vin = levels[next_level];
+      if (next_level < levels.size()) set_level(next_level, $realtime + 6 * PERIOD);
     end
 
   // WORDS

@@ -6,29 +6,43 @@ import sys
 
 sys.path.insert(0, os.getcwd())
 
+import numpy as np  # noqa: E402
+
 from twinsar.fit import FitError, fit, params_text  # noqa: E402
+from twinsar.levels import LEVELS, LSB  # noqa: E402
 from twinsar.metrics import RecordError  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
-from twinsar.words import (decode, ideal_code, read_table, staircase_error, top_plate_range,  # noqa: E402
-                           wake_error, window_average)
+from twinsar.words import (decode, ideal_code, local_slope, read_table, staircase_error,  # noqa: E402
+                           top_plate_range, wake_error, window_average)
 
 WORDS = 16
 PERIOD = 1 / 60e6
 TOP_PLATES = ["topp0", "topn0", "topp1", "topn1"]
+GATES = ["clk", "gtop0", "gtop1"]
 POWERS = ["p_vdd", "p_vrefp", "p_vrefn"]
 
 
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
-    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), TOP_PLATES + POWERS)
+    table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), TOP_PLATES + POWERS + GATES)
 
     # WORDS
-    words = decode(table, vdd, PERIOD)
+    # Each word's input is read at its channel's top-plate switch gate edge, where the moving input passes
+    # through its level.
+    words = decode(table, vdd, PERIOD, instant="gate")
     for number, word in enumerate(words):
         print(f"word {number:2d}: channel {word.channel} code {word.code:3d} ideal {ideal_code(word.vin):3d} "
-              f"vin {word.vin * 1e3:8.3f} mV sampled {word.sampled_at * 1e9:8.2f} ns")
+              f"vin {word.vin * 1e3:8.3f} mV slope {word.slope * 1e-6:+6.2f} V/us sampled "
+              f"{word.sampled_at * 1e9:8.3f} ns, {(word.sampled_at - word.clock_edge) * 1e12:5.0f} ps after CLK")
     if len(words) != WORDS:
         raise RecordError(f"{len(words)} words, {WORDS} expected")
+    # the levels' distances from their decision thresholds hold at the sampling instants
+    shifts = [abs(word.vin / LSB - level) for word, (level, _) in zip(words, LEVELS)]
+    print(f"level_shift_lsb = {max(shifts):.3f}")
+    print(f"max_slope_v_per_us = {max(abs(word.slope) for word in words) * 1e-6:.2f}")
+    for channel in (0, 1):
+        apertures = [word.sampled_at - word.clock_edge for word in words if word.channel == channel]
+        print(f"aperture_{channel}_ps = {np.mean(apertures) * 1e12:.1f}")
     channels = [word.channel for word in words]
     if channels != [number % 2 for number in range(WORDS)]:
         raise RecordError(f"channels {channels} do not alternate from channel 0")
@@ -58,7 +72,7 @@ def main():
     print(f"topcm_max_v = {highest:.4f}")
 
     # MODEL AGREEMENT
-    print(f"model_diff_lsb = {model_difference(words)}")
+    print(f"model_diff_lsb = {model_difference(table, words)}")
 
 
 def run_header(folder):
@@ -80,10 +94,12 @@ def run_header(folder):
     return path
 
 
-def model_difference(words):
+def model_difference(table, words):
     """Worst code difference of the model, fitted at this corner, on the words' inputs in the same order.
 
-    The transient has no noise, so the model runs here with its noise terms at zero."""
+    The model samples channel 0 at its clock edge and channel 1 its fitted skew later, so each word's input
+    goes to it as read channel 0's mean aperture after the word's CLK edge, with its slope there. The transient
+    has no noise, so the model runs here with its noise terms at zero."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     header = os.environ.get("SIGNOFF_HEADER", "")
     if not os.path.isfile(header):
@@ -99,7 +115,14 @@ def model_difference(words):
         params_path = folder / "model_agreement.params"
         params_path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
         levels = folder / "model_levels.txt"
-        levels.write_text("".join(f"{word.vin:.9g}\n" for word in words))
+        aperture = np.mean([word.sampled_at - word.clock_edge for word in words if word.channel == 0])
+        differential = table["vinp"] - table["vinn"]
+        inputs = []
+        for word in words:
+            when = word.clock_edge + aperture
+            inputs.append(f"{np.interp(when, table['time'], differential):.9g} "
+                          f"{local_slope(table['time'], differential, when):.9g}\n")
+        levels.write_text("".join(inputs))
         rows, _ = run_model(build(folder), params_path, 1, folder / "model_words.txt", len(words),
                             [f"+levels={levels}"])
     except (FitError, ModelError) as error:

@@ -1,8 +1,11 @@
+import math
+import re
 from pathlib import Path
 
 import pytest
 
-from twinsar.levels import HALF, LEVELS, include_text, ideal_sar
+from twinsar.levels import (BEFORE, HALF, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
+                            include_text, ideal_sar, input_points, piece, sampling_edge, slope)
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = (0, 1)
@@ -81,3 +84,49 @@ def test_first_level_recurs_later_at_a_code_centre(channel):
 
 def test_bench_include_matches_the_table():
     assert (ROOT / "benches" / "levels.inc").read_text() == include_text()
+
+
+# MOVING INPUT
+
+def test_each_piece_passes_through_its_level_with_its_slope():
+    for number, (x, _) in enumerate(LEVELS):
+        assert piece(number, 0.0) == pytest.approx(x * LSB, abs=1e-12)
+        step = 1e-12
+        assert (piece(number, step) - piece(number, -step)) / (2 * step) == pytest.approx(slope(number), rel=1e-6)
+
+
+def test_slopes_alternate_and_reach_the_sine_near_mid_scale():
+    greatest = 2 * math.pi * SINE_FREQUENCY * SINE_AMPLITUDE
+    signs = [math.copysign(1, slope(number)) for number in range(len(LEVELS))]
+    assert signs == [1, -1] * (len(LEVELS) // 2)
+    assert all(abs(slope(number)) <= greatest * (1 + 1e-9) for number in range(len(LEVELS)))
+    assert max(abs(slope(number)) for number in range(len(LEVELS))) > 0.99 * greatest
+    assert greatest == pytest.approx(10.96e6, rel=1e-3)
+
+
+def test_input_stays_within_full_scale_and_starts_from_zero():
+    points = input_points()
+    assert points[0] == (0.0, 0.0)
+    assert points[1][0] == SUPPLY_RAMP
+    assert all(abs(value) <= 0.4 for _, value in points)
+    times = [time for time, _ in points]
+    assert times == sorted(times) and len(set(times)) == len(times)
+
+
+def test_input_only_joins_pieces_while_both_channels_hold():
+    # channel c tracks from falling edge 0.5 to 2.5 of its frame: 2 periods before each sampling instant
+    period = 1 / 60e6
+    points = input_points()
+    for number in range(1, len(LEVELS)):
+        start = sampling_edge(number) - 2 * period
+        inside = [value for time, value in points if start - 1e-12 <= time <= sampling_edge(number)]
+        assert len(inside) > 30
+        assert sampling_edge(number) - BEFORE > sampling_edge(number - 1) + 3e-9
+
+
+def test_first_frame_follows_the_top_bench_release():
+    deck = (ROOT / "benches" / "top.sp").read_text()
+    assert re.search(r"^\.param t_pd = 300n$", deck, re.M) and PD_RELEASE == 300e-9
+    # the sampling instant of conversion 0 is falling edge 2.5 of the frame 59.25 periods after release
+    period = 1 / 60e6
+    assert sampling_edge(0) == pytest.approx(PD_RELEASE + 61.75 * period + 100e-12)

@@ -99,3 +99,20 @@ def test_ideal_params_file_is_ideal():
             assert float(values[f"dn_{channel}_{bit}"]) == pytest.approx(0.8 / 512 * 2**bit, rel=1e-12)
     others = [name for name in values if not name.startswith(("gain_", "up_", "dn_"))]
     assert len(others) == 18 and all(float(values[name]) == 0.0 for name in others)
+
+
+def test_moving_levels_are_read_at_each_sampling_edge(program, tmp_path):
+    # levels 0.2 LSB beside a transition, each passing through it at 11 V/us, either sign
+    lsb = 0.8 / 512
+    levels = np.array([0.2, -0.2, -0.2, 0.2, 128.2, -127.8]) * lsb
+    slopes = np.array([11e6, -11e6, 11e6, -11e6, 11e6, -11e6])
+    path = tmp_path / "levels.txt"
+    path.write_text("".join(f"{level:.9g} {slope:.9g}\n" for level, slope in zip(levels, slopes)))
+    ideal = list(np.floor(levels / lsb) + 256)
+    rows, _ = run_model(program, IDEAL, 1, tmp_path / "words.txt", levels.size, [f"+levels={path}"])
+    assert list(rows[:, 1]) == ideal
+    # channel 1 samples 40 ps late: at 11 V/us its levels move by 0.28 LSB along their slopes, and words 3 and 5
+    # (0.2 LSB above a transition, falling) cross it
+    skewed = params_with(tmp_path, skew_1=40e-12)
+    rows, _ = run_model(program, skewed, 1, tmp_path / "words.txt", levels.size, [f"+levels={path}"])
+    assert list(rows[:, 1]) == ideal[:3] + [ideal[3] - 1, ideal[4], ideal[5] - 1]

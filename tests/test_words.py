@@ -201,3 +201,35 @@ def test_disturbance_reads_the_largest_move_after_the_start():
     assert disturbance(table, 1, 10e-9, 3e-9) == pytest.approx(0.0)
     with pytest.raises(RecordError, match="outside the record"):
         disturbance(table, 1, 19e-9, 3e-9)
+
+
+def test_words_read_at_the_gate_edge_with_the_slope_there():
+    codes, channels = [300, 100], [0, 1]
+    table = waveforms(codes, channels)
+    time = table["time"]
+    # a ramp of 10 V/us through the sampled input, read at the gate edge 400 ps after samp falls, 300 ps after CLK
+    table["clk"] = np.zeros_like(time)
+    for channel in (0, 1):
+        table[f"gtop{channel}"] = np.zeros_like(time)
+    ramp = np.zeros_like(time)
+    for number, (code, channel) in enumerate(zip(codes, channels)):
+        fall = (6 * number + 3.5) * PERIOD
+        table["clk"][(time > fall - 0.3e-9 - PERIOD / 2) & (time < fall - 0.3e-9)] = VDD
+        table[f"gtop{channel}"][(time > fall + 0.4e-9) & (time < fall + 6 * PERIOD)] = VDD
+        window = (time >= (6 * number + 1) * PERIOD) & (time < (6 * number + 7) * PERIOD)
+        ramp[window] = 10e6 * (time[window] - fall - 0.4e-9)
+    table["vinp"] = table["vinp"] + ramp / 2
+    table["vinn"] = table["vinn"] - ramp / 2
+    words = decode(table, VDD, PERIOD, instant="gate")
+    assert [word.code for word in words] == codes
+    for word, code in zip(words, codes):
+        assert word.vin == pytest.approx(code_centre(code), abs=0.2e-3)
+        assert word.slope == pytest.approx(10e6, rel=0.05)
+        assert word.sampled_at - word.clock_edge == pytest.approx(0.7e-9, abs=0.15e-9)
+    held = decode(table, VDD, PERIOD)
+    assert all(abs(word.vin - code_centre(code)) > 3e-3 for word, code in zip(held, codes))
+
+
+def test_gate_edge_needs_its_columns():
+    with pytest.raises(RecordError, match="no column clk, gtop0, gtop1"):
+        decode(waveforms([10], [0]), VDD, PERIOD, instant="gate")

@@ -17,9 +17,11 @@ class Word:
     time: float       # DVALID rising edge
     channel: int
     code: int
-    sampled_at: float  # the channel's samp falling edge that started its decisions
+    sampled_at: float  # sampling instant: samp's falling edge, or the top-plate switch gate edge after it
     vin: float        # differential input at that instant
     samp_glitch: bool  # samp rose during the decisions
+    slope: float = 0.0        # d(vin)/dt at that instant, V/s
+    clock_edge: float = 0.0   # the CLK pin's falling edge that sampled, with instant "gate"
 
 
 def read_table(path, extra=(), words=True):
@@ -61,9 +63,21 @@ def logic_level(table, name, when, vdd):
     return int(value > 0.5 * vdd)
 
 
-def decode(table, vdd, period):
-    """Every word strobed by DVALID, read half a period after its rising edge."""
+def decode(table, vdd, period, instant="samp"):
+    """Every word strobed by DVALID, read half a period after its rising edge.
+
+    The input is read at the sampling instant: with instant "samp", the channel's samp falling edge at its clock
+    gate, right for an input held while it samples; with instant "gate", the top-plate switch gate edge (gtop
+    rising through vdd / 2) that follows it, where the sampled charge is fixed, for a moving input. "gate" needs
+    the columns clk, gtop0 and gtop1."""
     time = table["time"]
+    if instant not in ("samp", "gate"):
+        raise ValueError(f"instant {instant!r} is neither 'samp' nor 'gate'")
+    if instant == "gate":
+        missing = [name for name in ("clk", "gtop0", "gtop1") if name not in table]
+        if missing:
+            raise RecordError(f"no column {', '.join(missing)} for the gate edge")
+    differential = table["vinp"] - table["vinn"]
     words = []
     for strobe in crossings(time, table["dvalid"], vdd / 2, rising=True):
         when = strobe + period / 2
@@ -79,11 +93,29 @@ def decode(table, vdd, period):
         falls = falls[falls < strobe - 8 * period]
         if not falls.size:
             raise RecordError(f"a word at {strobe * 1e9:.2f} ns has no sampling edge on channel {channel} before it")
-        sampled_at = falls[-1]
-        vin = float(np.interp(sampled_at, time, table["vinp"] - table["vinn"]))
+        sampled_at = clock_edge = falls[-1]
         inside = (time > sampled_at + period / 4) & (time < strobe - period / 4)
-        words.append(Word(strobe, channel, code, sampled_at, vin, bool(np.any(samp[inside] > vdd / 2))))
+        glitch = bool(np.any(samp[inside] > vdd / 2))
+        if instant == "gate":
+            # the gate edge follows samp's fall within a quarter period; the CLK edge precedes it by as much
+            gates = crossings(time, table[f"gtop{channel}"], vdd / 2, rising=True)
+            gates = gates[(gates >= sampled_at) & (gates < sampled_at + period / 4)]
+            edges = crossings(time, table["clk"], vdd / 2, rising=False)
+            edges = edges[(edges <= sampled_at) & (edges > sampled_at - period / 4)]
+            if not gates.size or not edges.size:
+                raise RecordError(f"the sampling edge at {sampled_at * 1e9:.2f} ns on channel {channel} has no "
+                                  f"{'top-plate gate edge after it' if not gates.size else 'CLK edge before it'}")
+            sampled_at, clock_edge = gates[0], edges[-1]
+        vin = float(np.interp(sampled_at, time, differential))
+        words.append(Word(strobe, channel, code, sampled_at, vin, glitch, local_slope(time, differential, sampled_at),
+                          clock_edge))
     return words
+
+
+def local_slope(time, wave, when, span=0.5e-9):
+    """Slope of a wave at `when`, from its values span before and after."""
+    before, after = np.interp([when - span, when + span], time, wave)
+    return float((after - before) / (2 * span))
 
 
 def ideal_code(vin):
