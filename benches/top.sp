@@ -2,17 +2,20 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 
 * PD falls a quarter period before a rising clock edge, and the first frame starts 60 cycles later. Each level
 * (benches/levels.inc, made by twinsar/levels.py) is the differential input at its conversion's sampling instant,
-* the channel's top-plate switch gate edge (gtop rising through VDD/2), where the input passes through it on a
-* piece of the specification's sine with that sine's slope, the sign alternating from conversion to conversion.
+* where the input passes through it on a piece of the specification's sine with that sine's slope, the sign
+* alternating from conversion to conversion.
 .param t_pd = 300n
 .include benches/macro.inc
 .param t_end = {t_pd + 163*tclk}
 
 * SAMPLING INSTANT
-* The top-plate switch gate edge follows the CLK pin's falling edge by the aperture: 446 ps at tt, 663 ps at
-* ss_cold and 326 ps at ff_hot (skew bench, channel 0, nominal devices); the corner's supply tells them apart.
-* The post reads each word's input at its own gate edge and prints how far it lies from its level.
-.param aperture = {vdd < 1.14 ? 663e-12 : (vdd > 1.26 ? 326e-12 : 446e-12)}
+* The sampled charge is fixed at the top-plate switch gate edge (gtop rising through VDD/2), on the bottom plates,
+* which lag the input pins by the input switches' time constant; the sampling instant is that lag before the
+* gate edge. The aperture, from the CLK pin's falling edge to that instant, was 255 ps at tt (gate edge 444 ps,
+* lag 189 ps); 400 and 175 ps at ss_cold and ff_hot are the skew bench's gate edges (663 and 326 ps) less the
+* lag scaled from typical. The corner's supply tells them apart. The post reads each word's input at its own
+* instant and prints how far it lies from its level.
+.param aperture = {vdd < 1.14 ? 400e-12 : (vdd > 1.26 ? 175e-12 : 255e-12)}
 .include benches/levels.inc
 
 * INPUT
@@ -24,6 +27,7 @@ einn vinn_src cm_src vdiff 0 -0.5
 
 .save v(vinp) v(vinn) v(clk) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
 + v(xcore.xchannel0.xsampler.gtop) v(xcore.xchannel1.xsampler.gtop)
++ v(xcore.xchannel0.bplp7) v(xcore.xchannel0.bpln7) v(xcore.xchannel1.bplp7) v(xcore.xchannel1.bpln7)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel1.topp) v(xcore.xchannel1.topn)
 + v(vdd) v(vrefp) v(vrefn) i(vsupply) i(vvrefp) i(vvrefn)
@@ -38,6 +42,8 @@ let samp0 = v(xcore.xchannel0.samp)
 let samp1 = v(xcore.xchannel1.samp)
 let gtop0 = v(xcore.xchannel0.xsampler.gtop)
 let gtop1 = v(xcore.xchannel1.xsampler.gtop)
+let bottom0 = v(xcore.xchannel0.bplp7) - v(xcore.xchannel0.bpln7)
+let bottom1 = v(xcore.xchannel1.bplp7) - v(xcore.xchannel1.bpln7)
 let topp0 = v(xcore.xchannel0.topp)
 let topn0 = v(xcore.xchannel0.topn)
 let topp1 = v(xcore.xchannel1.topp)
@@ -47,6 +53,6 @@ let topn1 = v(xcore.xchannel1.topn)
 let p_vdd = -v(vdd)*i(vsupply)
 let p_vrefp = -v(vrefp)*i(vvrefp)
 let p_vrefn = -v(vrefn)*i(vvrefn)
-wrdata words.txt vinp vinn clk samp0 samp1 gtop0 gtop1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 topp0 topn0 topp1 topn1 p_vdd p_vrefp p_vrefn
+wrdata words.txt vinp vinn clk samp0 samp1 gtop0 gtop1 bottom0 bottom1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 topp0 topn0 topp1 topn1 p_vdd p_vrefp p_vrefn
 .endc
 .end

@@ -13,12 +13,12 @@ from twinsar.levels import LEVELS, LSB  # noqa: E402
 from twinsar.metrics import RecordError  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
 from twinsar.words import (decode, ideal_code, local_slope, read_table, staircase_error,  # noqa: E402
-                           top_plate_range, wake_error, window_average)
+                           shifted, top_plate_range, track_lags, wake_error, window_average)
 
 WORDS = 16
 PERIOD = 1 / 60e6
 TOP_PLATES = ["topp0", "topn0", "topp1", "topn1"]
-GATES = ["clk", "gtop0", "gtop1"]
+GATES = ["clk", "gtop0", "gtop1", "bottom0", "bottom1"]
 POWERS = ["p_vdd", "p_vrefp", "p_vrefn"]
 
 
@@ -27,9 +27,11 @@ def main():
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), TOP_PLATES + POWERS + GATES)
 
     # WORDS
-    # Each word's input is read at its channel's top-plate switch gate edge, where the moving input passes
-    # through its level.
-    words = decode(table, vdd, PERIOD, instant="gate")
+    # Each word's input is read at its sampling instant: its channel's top-plate switch gate edge less the
+    # channel's tracking lag, where the moving input passes through its level.
+    gates = decode(table, vdd, PERIOD, instant="gate")
+    lags = track_lags(table, gates)
+    words = shifted(table, gates, lags)
     for number, word in enumerate(words):
         print(f"word {number:2d}: channel {word.channel} code {word.code:3d} ideal {ideal_code(word.vin):3d} "
               f"vin {word.vin * 1e3:8.3f} mV slope {word.slope * 1e-6:+6.2f} V/us sampled "
@@ -43,6 +45,7 @@ def main():
     for channel in (0, 1):
         apertures = [word.sampled_at - word.clock_edge for word in words if word.channel == channel]
         print(f"aperture_{channel}_ps = {np.mean(apertures) * 1e12:.1f}")
+        print(f"track_lag_{channel}_ps = {lags[channel] * 1e12:.1f}")
     channels = [word.channel for word in words]
     if channels != [number % 2 for number in range(WORDS)]:
         raise RecordError(f"channels {channels} do not alternate from channel 0")

@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from twinsar.metrics import RecordError
-from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error,
-                           disturbance, top_plate_range, wake_error, window_average)
+from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, shifted, staircase_error,
+                           disturbance, top_plate_range, track_lags, wake_error, window_average)
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -233,3 +233,26 @@ def test_words_read_at_the_gate_edge_with_the_slope_there():
 def test_gate_edge_needs_its_columns():
     with pytest.raises(RecordError, match="no column clk, gtop0, gtop1"):
         decode(waveforms([10], [0]), VDD, PERIOD, instant="gate")
+
+
+def test_tracking_lag_from_the_bottom_plates_and_the_words_read_that_much_earlier():
+    # pins move at a different slope for each word; the bottom plates follow 200 ps late with a 0.3 mV offset
+    time = np.arange(0, 1e-6, 0.05e-9)
+    lag, offset = 200e-12, 0.3e-3
+    words, pins, bottom = [], np.zeros_like(time), {0: np.zeros_like(time), 1: np.zeros_like(time)}
+    for number in range(8):
+        centre, channel, slope = (number + 0.5) * 100e-9, number % 2, (3 + number) * 1e6 * (-1) ** number
+        window = (time >= centre - 50e-9) & (time < centre + 50e-9)
+        pins[window] = 0.1 + slope * (time[window] - centre)
+        bottom[channel][window] = 0.1 + slope * (time[window] - lag - centre) - offset * (-1) ** number
+        words.append(Word(0.0, channel, 0, centre, 0.1, False, slope, centre - 0.4e-9))
+    table = {"time": time, "vinp": 0.6 + pins / 2, "vinn": 0.6 - pins / 2, "bottom0": bottom[0], "bottom1": bottom[1]}
+    lags = track_lags(table, words)
+    assert lags == pytest.approx([lag, lag], abs=2e-12)
+    for word, moved in zip(words, shifted(table, words, lags)):
+        assert moved.sampled_at == pytest.approx(word.sampled_at - lag, abs=2e-12)
+        assert moved.vin == pytest.approx(0.1 - word.slope * lag, abs=1e-6)
+        assert moved.slope == pytest.approx(word.slope, rel=1e-3)
+    del table["bottom1"]
+    with pytest.raises(RecordError, match="no column bottom1"):
+        track_lags(table, words)

@@ -63,13 +63,13 @@ def include_text(levels=LEVELS):
 
 
 # MOVING INPUT
-# Each level is the differential input at its conversion's sampling instant, the channel's top-plate switch gate
-# edge (gtop rising through VDD/2). Around that instant the input is a piece of the specification's sine, -1
+# Each level is the differential input at its conversion's sampling instant: the channel's top-plate switch gate
+# edge (gtop rising through VDD/2) less the lag of its bottom plates behind the input pins. Around that instant the input is a piece of the specification's sine, -1
 # dBFS at 2005/4096 x 10 MHz, passing through the level with that sine's own slope there; a level beyond the
 # sine's amplitude takes a full-scale sine of the same frequency. The slope's sign alternates from conversion to
 # conversion. Each piece spans its channel's tracking, from falling edge 0.5 to 2.5 of the frame, with 2 ns
 # before and 3 ns after; straight lines join the pieces while both channels hold. Times are from the CLK pin's
-# falling edge 2.5; the deck delays the whole input by its aperture (CLK edge to gate edge) at the corner.
+# falling edge 2.5; the deck delays the whole input by its aperture (CLK edge to sampling instant) at the corner.
 PERIOD = 1 / 60e6
 PD_RELEASE = 300e-9            # t_pd of benches/top.sp
 FIRST_FRAME = 59.25            # periods from PD release to channel 0's first frame (rising edge 0)

@@ -1,6 +1,6 @@
 """Output words of a whole-circuit transient, read from its waveform table."""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -17,7 +17,7 @@ class Word:
     time: float       # DVALID rising edge
     channel: int
     code: int
-    sampled_at: float  # sampling instant: samp's falling edge, or the top-plate switch gate edge after it
+    sampled_at: float  # sampling instant: samp's falling edge, the top-plate switch gate edge, or a lag before it
     vin: float        # differential input at that instant
     samp_glitch: bool  # samp rose during the decisions
     slope: float = 0.0        # d(vin)/dt at that instant, V/s
@@ -110,6 +110,41 @@ def decode(table, vdd, period, instant="samp"):
         words.append(Word(strobe, channel, code, sampled_at, vin, glitch, local_slope(time, differential, sampled_at),
                           clock_edge))
     return words
+
+
+def track_lags(table, words):
+    """Each channel's tracking lag (s): the delay of its bottom plates (column bottom0 or bottom1, bit 7's
+    differential) behind the input pins, read at the words' gate edges.
+
+    At a gate edge the bottom plates hold the input as it stood one lag earlier, so pins less bottom plates is
+    an offset plus slope times lag; a straight line through the channel's words gives both, and the lag alone
+    is kept."""
+    time = table["time"]
+    differential = table["vinp"] - table["vinn"]
+    lags = []
+    for channel in (0, 1):
+        if f"bottom{channel}" not in table:
+            raise RecordError(f"no column bottom{channel} for the tracking lag")
+        own = [word for word in words if word.channel == channel]
+        slopes = np.array([word.slope for word in own])
+        if len(own) < 3 or np.ptp(slopes) < 1e6:
+            raise RecordError(f"channel {channel}: too few words or slopes to read its tracking lag")
+        gaps = np.array([np.interp(word.sampled_at, time, differential - table[f"bottom{channel}"]) for word in own])
+        lag, _ = np.polyfit(slopes, gaps, 1)
+        lags.append(float(lag))
+    return lags
+
+
+def shifted(table, words, lags):
+    """The words with their input and slope read each channel's lag before their sampling instant."""
+    time = table["time"]
+    differential = table["vinp"] - table["vinn"]
+    moved = []
+    for word in words:
+        when = word.sampled_at - lags[word.channel]
+        moved.append(replace(word, sampled_at=when, vin=float(np.interp(when, time, differential)),
+                             slope=local_slope(time, differential, when)))
+    return moved
 
 
 def local_slope(time, wave, when, span=0.5e-9):
