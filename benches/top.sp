@@ -11,10 +11,10 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 * SAMPLING INSTANT
 * The sampled charge is fixed at the top-plate switch gate edge (gtop rising through VDD/2), on the bottom plates,
 * which lag the input pins by the input switches' time constant; the sampling instant is that lag before the
-* gate edge. The aperture, from the CLK pin's falling edge to that instant, is the skew bench's CLK to samp at
-* the clock gate (291, 426 and 214 ps at tt, ss_cold and ff_hot) plus the fit's delay from samp to the sampling
-* instant (-37, -31 and -45 ps); the corner's supply tells the corners apart. The post reads each word's input at
-* its own instant and prints how far it lies from its level.
+* gate edge. The aperture, from the CLK pin's falling edge to that instant, is CLK to samp at the clock gate
+* (291, 426 and 214 ps at tt, ss_cold and ff_hot, nominal devices, in the skew bench with samp saved) plus the
+* fit's delay from samp to the sampling instant (-37, -31 and -45 ps); the corner's supply tells the corners
+* apart. The post reads each word's input at its own instant and prints how far it lies from its level.
 .param aperture = {vdd < 1.14 ? 396e-12 : (vdd > 1.26 ? 169e-12 : 254e-12)}
 .include benches/levels.inc
 
