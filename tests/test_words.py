@@ -2,8 +2,8 @@ import numpy as np
 import pytest
 
 from twinsar.metrics import RecordError
-from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, staircase_error,
-                           disturbance, top_plate_range, wake_error, window_average)
+from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, shifted, staircase_error,
+                           disturbance, top_plate_range, track_lags, wake_error, window_average)
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -201,3 +201,58 @@ def test_disturbance_reads_the_largest_move_after_the_start():
     assert disturbance(table, 1, 10e-9, 3e-9) == pytest.approx(0.0)
     with pytest.raises(RecordError, match="outside the record"):
         disturbance(table, 1, 19e-9, 3e-9)
+
+
+def test_words_read_at_the_gate_edge_with_the_slope_there():
+    codes, channels = [300, 100], [0, 1]
+    table = waveforms(codes, channels)
+    time = table["time"]
+    # a ramp of 10 V/us through the sampled input, read at the gate edge 400 ps after samp falls, 300 ps after CLK
+    table["clk"] = np.zeros_like(time)
+    for channel in (0, 1):
+        table[f"gtop{channel}"] = np.zeros_like(time)
+    ramp = np.zeros_like(time)
+    for number, (code, channel) in enumerate(zip(codes, channels)):
+        fall = (6 * number + 3.5) * PERIOD
+        table["clk"][(time > fall - 0.3e-9 - PERIOD / 2) & (time < fall - 0.3e-9)] = VDD
+        table[f"gtop{channel}"][(time > fall + 0.4e-9) & (time < fall + 6 * PERIOD)] = VDD
+        window = (time >= (6 * number + 1) * PERIOD) & (time < (6 * number + 7) * PERIOD)
+        ramp[window] = 10e6 * (time[window] - fall - 0.4e-9)
+    table["vinp"] = table["vinp"] + ramp / 2
+    table["vinn"] = table["vinn"] - ramp / 2
+    words = decode(table, VDD, PERIOD, instant="gate")
+    assert [word.code for word in words] == codes
+    for word, code in zip(words, codes):
+        assert word.vin == pytest.approx(code_centre(code), abs=0.2e-3)
+        assert word.slope == pytest.approx(10e6, rel=0.05)
+        assert word.sampled_at - word.clock_edge == pytest.approx(0.7e-9, abs=0.15e-9)
+    held = decode(table, VDD, PERIOD)
+    assert all(abs(word.vin - code_centre(code)) > 3e-3 for word, code in zip(held, codes))
+
+
+def test_gate_edge_needs_its_columns():
+    with pytest.raises(RecordError, match="no column clk, gtop0, gtop1"):
+        decode(waveforms([10], [0]), VDD, PERIOD, instant="gate")
+
+
+def test_tracking_lag_from_the_bottom_plates_and_the_words_read_that_much_earlier():
+    # pins move at a different slope for each word; the bottom plates follow 200 ps late with a 0.3 mV offset
+    time = np.arange(0, 1e-6, 0.05e-9)
+    lag, offset = 200e-12, 0.3e-3
+    words, pins, bottom = [], np.zeros_like(time), {0: np.zeros_like(time), 1: np.zeros_like(time)}
+    for number in range(8):
+        centre, channel, slope = (number + 0.5) * 100e-9, number % 2, (3 + number) * 1e6 * (-1) ** number
+        window = (time >= centre - 50e-9) & (time < centre + 50e-9)
+        pins[window] = 0.1 + slope * (time[window] - centre)
+        bottom[channel][window] = 0.1 + slope * (time[window] - lag - centre) - offset * (-1) ** number
+        words.append(Word(0.0, channel, 0, centre, 0.1, False, slope, centre - 0.4e-9))
+    table = {"time": time, "vinp": 0.6 + pins / 2, "vinn": 0.6 - pins / 2, "bottom0": bottom[0], "bottom1": bottom[1]}
+    lags = track_lags(table, words)
+    assert lags == pytest.approx([lag, lag], abs=2e-12)
+    for word, moved in zip(words, shifted(table, words, lags)):
+        assert moved.sampled_at == pytest.approx(word.sampled_at - lag, abs=2e-12)
+        assert moved.vin == pytest.approx(0.1 - word.slope * lag, abs=1e-6)
+        assert moved.slope == pytest.approx(word.slope, rel=1e-3)
+    del table["bottom1"]
+    with pytest.raises(RecordError, match="no column bottom1"):
+        track_lags(table, words)
