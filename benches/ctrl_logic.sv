@@ -11,15 +11,16 @@ module ctrl_logic;
   // the fall is edge 1): READY rises on edge 60, where channel 0's first frame starts; channel 0 samples on
   // the falling edge after edge 62, channel 1 six cycles later, and so on every 6 cycles; word j leaves on
   // edge 72 + 6 j with DVALID for one cycle and DCH = j mod 2. PD falls and rises at 16 phases of the clock
-  // period, never on an edge itself, where the synchronizer may take either edge. Both channels' track is high
-  // after edges 30 and 31 of the wake, and each channel's after the first two edges of each of its frames.
+  // period, never on an edge itself, where the synchronizer may take either edge. Each channel's frames start
+  // one frame early, unread (channel 0 on edge 48, channel 1 on edge 54), and its track is high after the first
+  // two edges of each frame.
 
   localparam real PERIOD = 1000.0 / 60.0;
   localparam real FULL_SCALE = 0.8;
   localparam real LSB = FULL_SCALE / 512.0;
   localparam int  FIRST_FRAME = 60;
   localparam int  FIRST_WORD = 72;
-  localparam int  WAKE_TRACK = 30;
+  localparam int  WARM_FRAME = 48;
   localparam int  PHASES = 16;
   localparam int  FRAME = 12;
   localparam int  SHOWN = 20;           // failures printed in full
@@ -102,8 +103,7 @@ module ctrl_logic;
         fail($sformatf("READY %b after edge %0d of wake %0d", ready, edges, wake));
       for (int c = 0; c < 2; c++) begin
         bit tracking;
-        tracking = edges >= WAKE_TRACK && edges < WAKE_TRACK + 2
-                   || edges >= FIRST_FRAME + 6 * c && (edges - FIRST_FRAME - 6 * c) % FRAME < 2;
+        tracking = edges >= WARM_FRAME + 6 * c && (edges - WARM_FRAME - 6 * c) % FRAME < 2;
         if (model.track[c] !== tracking)
           fail($sformatf("track%0d %b after edge %0d of wake %0d", c, model.track[c], edges, wake));
       end

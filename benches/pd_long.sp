@@ -1,9 +1,10 @@
 twinsar wake-up after a long power-down, whole circuit
 
 * The run starts in power-down with VDD and the references up. The top plates, which float through power-down,
-* start far from VREFP, as leakage leaves them after microseconds: channel 0's topp at 1.08 V (the lowest VDD)
-* and topn at 0 V, channel 1's the other way round. PD falls a quarter period before a rising clock edge; the
-* first frame starts at rising edge 60. Conversions 0 and 1 take levels 0 and 1 (channel 0's bit 4 and channel 1's first track on
+* start far from VREFP, as leakage leaves them after microseconds: channel 0's both at 1.08 V (the lowest VDD),
+* channel 1's at 0 and 0.23 V, where the top bench's ramp once left them. Channel 1's plates recharging to VREFP
+* is the largest draw from VREFP that a first track can make. PD falls a quarter period before a rising clock
+* edge; the first frame starts at rising edge 60. Conversions 0 and 1 take levels 0 and 1 (channel 0's bit 4 and channel 1's first track on
 * the same falling edge, each 0.5 LSB from a transition), and conversions 2 and 3 the same levels again.
 .param t_pd = {2/60e6}
 .include benches/macro.inc
@@ -14,7 +15,7 @@ twinsar wake-up after a long power-down, whole circuit
 .func step(l) {t_pd + (59.5 + 6*l)*tclk}
 
 * TOP PLATES AFTER A LONG POWER-DOWN
-.ic v(xcore.xchannel0.topp)=1.08 v(xcore.xchannel0.topn)=0 v(xcore.xchannel1.topp)=0 v(xcore.xchannel1.topn)=1.08
+.ic v(xcore.xchannel0.topp)=1.08 v(xcore.xchannel0.topn)=1.08 v(xcore.xchannel1.topp)=0 v(xcore.xchannel1.topn)=0.23
 
 * INPUT LEVELS
 vinp vinp_src 0 pwl(0 {vcm+level_0/2}

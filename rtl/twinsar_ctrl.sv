@@ -21,7 +21,7 @@ module twinsar_ctrl (
   localparam int FRAME = 12;
   localparam int CHANNEL_OFFSET = 6;
   localparam int FIRST_FRAME_EDGE = 60;  // counted from the first rising edge after PD falls
-  localparam int WAKE_TRACK_EDGE = 30;   // both channels track from this rising edge to two edges later
+  localparam int WARM_FRAME_EDGE = FIRST_FRAME_EDGE - FRAME;  // one unread frame of each channel first
 
   // RESET SYNCHRONIZER
   // PD sets both flops at once; its release reaches the rest of the logic after two rising edges.
@@ -36,34 +36,31 @@ module twinsar_ctrl (
 
   // WAKE COUNT AND FRAME POSITION
   // Edges 1 and 2 clear the synchronizer, so wake counts from edge 3 and reaches its end at edge 60.
+  // Through power-down the top plates float far from VREFP, so a channel's first track after a release
+  // recharges them and disturbs the other channel's decisions. The frames therefore start one frame early, at
+  // edge 48, and the words of those two conversions are dropped: each read frame follows a conversion of its
+  // own channel, as in steady state.
   logic [5:0] wake;
   logic [3:0] edge_next;  // number of the coming rising edge in channel 0's frame
+  logic       running;
   logic       go;
 
-  assign go = ready || wake == 6'(FIRST_FRAME_EDGE - 3);
+  assign go = running || wake == 6'(WARM_FRAME_EDGE - 3);
 
   always_ff @(posedge clk or posedge rst)
     if (rst) begin
       wake      <= '0;
       ready     <= 1'b0;
+      running   <= 1'b0;
       edge_next <= '0;
     end else begin
       if (!ready) wake <= wake + 6'd1;
+      if (wake == 6'(FIRST_FRAME_EDGE - 3)) ready <= 1'b1;
       if (go) begin
-        ready     <= 1'b1;
+        running   <= 1'b1;
         edge_next <= edge_next == 4'(FRAME - 1) ? 4'd0 : edge_next + 4'd1;
       end
     end
-
-  // WAKE TRACK
-  // Through power-down the top plates float far from VREFP. Both channels track once together, after the
-  // bias has settled and with no decision under way, and hold that sample: each first track of a frame then
-  // draws a steady track's reference charge, and the 28 cycles before channel 0's first frame let the
-  // references and vbn settle from this track.
-  logic wake_track_start, wake_track_end;
-
-  assign wake_track_start = wake == 6'(WAKE_TRACK_EDGE - 3);
-  assign wake_track_end   = wake == 6'(WAKE_TRACK_EDGE - 1);
 
   logic [1:0][3:0] position;  // number of the coming rising edge in each channel's frame
   logic [1:0]      start;
@@ -93,14 +90,10 @@ module twinsar_ctrl (
       end else if (start[c]) begin
         track[c]  <= 1'b1;
         active[c] <= 1'b1;
-      end else if (wake_track_start) begin
-        track[c] <= 1'b1;
-      end else if (wake_track_end) begin
-        track[c] <= 1'b0;
       end else if (active[c] && position[c] == 4'd2) begin
         track[c]     <= 1'b0;
         cmp_en[c]    <= 1'b1;
-        converted[c] <= 1'b1;
+        converted[c] <= ready;  // the unread frames give no word
       end else if (active[c] && position[c] == 4'd11) begin
         cmp_en[c] <= 1'b0;
       end
