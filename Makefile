@@ -47,9 +47,10 @@ delay-sweep: cosim
 		--out $(OUT)/delay-sweep -j $(JOBS)
 
 # LEVELS
-# The staircase's include is made from its table; tests/test_levels.py checks that the two agree.
+# The staircase's includes are made from its table; tests/test_levels.py checks that they agree.
 levels:
 	$(PYTHON) -m twinsar.levels > benches/levels.inc
+	$(PYTHON) -m twinsar.levels input > benches/top_input.inc
 
 # TESTS
 pytest:

@@ -15,7 +15,7 @@ twinsar controller output delay against the other channel's frame edge: both cha
 .param sweep_4 = {-96.5*lsb}
 .param sweep_5 = {63.5*lsb}
 .param t_end = {t_pd + (59.25 + 6*4 + 13)*tclk}
-.func step(l) {t_pd + (59.5 + 6*l)*tclk}
+.func step(l) {t_pd + (58.75 + 6*l)*tclk + 1n}
 
 * INPUT LEVELS
 * codes 501, 352, 7, 503, 159, 319. The common mode ramps with VDD and the differential input from zero, so

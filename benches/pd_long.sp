@@ -12,7 +12,7 @@ twinsar wake-up after a long power-down, whole circuit
 .param up_at_start = 1
 .param t_ramp = 10n
 .param t_end = {t_pd + 91.25*tclk}
-.func step(l) {t_pd + (59.5 + 6*l)*tclk}
+.func step(l) {t_pd + (58.75 + 6*l)*tclk + 1n}
 
 * TOP PLATES AFTER A LONG POWER-DOWN
 .ic v(xcore.xchannel0.topp)=1.08 v(xcore.xchannel0.topn)=1.08 v(xcore.xchannel1.topp)=0 v(xcore.xchannel1.topn)=0.23

@@ -12,8 +12,8 @@ twinsar power-down pulse in mid-conversion and a second wake-up, whole circuit
 .param t_pd_again = {t_rise}
 .param t_pd_release = {t_pd2}
 .param t_end = {t_pd2 + 91.25*tclk}
-.func step1(l) {t_pd + (59.5 + 6*l)*tclk}
-.func step2(l) {t_pd2 + (60 + 6*l)*tclk}
+.func step1(l) {t_pd + (58.75 + 6*l)*tclk + 1n}
+.func step2(l) {t_pd2 + (59.25 + 6*l)*tclk + 1n}
 
 * INPUT LEVELS
 * Each input starts at 0 V and reaches its level as VDD's ramp ends, so it never stands above VDD.

@@ -17,6 +17,7 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 * apart. The post reads each word's input at its own instant and prints how far it lies from its level.
 .param aperture = {vdd < 1.14 ? 396e-12 : (vdd > 1.26 ? 169e-12 : 254e-12)}
 .include benches/levels.inc
+.include benches/top_input.inc
 
 * INPUT
 * The common mode ramps with VDD and the differential input starts from zero, so neither input rises more than

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from twinsar.levels import (BEFORE, HALF, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
-                            include_text, ideal_sar, input_points, piece, sampling_edge, slope)
+                            include_text, input_text, ideal_sar, input_points, piece, sampling_edge, slope)
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = (0, 1)
@@ -84,6 +84,7 @@ def test_first_level_recurs_later_at_a_code_centre(channel):
 
 def test_bench_include_matches_the_table():
     assert (ROOT / "benches" / "levels.inc").read_text() == include_text()
+    assert (ROOT / "benches" / "top_input.inc").read_text() == input_text()
 
 
 # MOVING INPUT

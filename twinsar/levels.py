@@ -59,7 +59,7 @@ def include_text(levels=LEVELS):
     vdiff that passes through them."""
     lines = [f".param level_{number} = {x * LSB:.9g} ; {x:+.2f} LSB, code {ideal_sar(x).code}, "
              f"{slope(number, levels) * 1e-6:+.2f} V/us" for number, (x, _) in enumerate(levels)]
-    return "\n".join(lines) + "\n" + input_text(levels)
+    return "\n".join(lines) + "\n"
 
 
 # MOVING INPUT
@@ -130,4 +130,4 @@ def input_text(levels=LEVELS):
 
 
 if __name__ == "__main__":
-    sys.stdout.write(include_text())
+    sys.stdout.write(input_text() if sys.argv[1:] == ["input"] else include_text())
