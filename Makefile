@@ -30,7 +30,7 @@ crossed: cosim
 	signoff run runs/crossed.toml --out $(OUT)/crossed -j $(JOBS)
 
 # A coherent sine near Nyquist through the whole circuit at each corner, against an ideal quantizer of its own
-# sampled inputs and the model; about 80 CPU minutes a corner.
+# sampled inputs and the model; about an hour and a half of CPU a corner.
 SINE_CORNERS := tt ss_cold ff_hot
 sine: $(patsubst %,sine-%,$(SINE_CORNERS))
 

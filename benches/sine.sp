@@ -1,12 +1,12 @@
-twinsar whole circuit on a coherent sine near Nyquist: 64 words against an ideal quantizer and the model
+twinsar whole circuit on a coherent sine near Nyquist: 32 words against an ideal quantizer and the model
 
-* 31 cycles in 64 words at 10 MS/s (4.84375 MHz) at -1 dBFS; each channel's 32 words hold 31 cycles too, so
-* both channels' records are coherent. The common mode ramps with VDD and the sine starts once the ramp ends.
+* 15 cycles in 32 words at 10 MS/s (4.6875 MHz) at -1 dBFS; each channel's 16 words hold 15 cycles too, so
+* both channels' records are coherent. 32 words keep a corner within about an hour and a half of CPU. The common mode ramps with VDD and the sine starts once the ramp ends.
 .param t_pd = 300n
 .include benches/macro.inc
-.param f_in = {31/64*10e6}
+.param f_in = {15/32*10e6}
 .param a_side = {0.4*pow(10, -1/20)/2}
-.param t_end = {t_pd + 452*tclk}
+.param t_end = {t_pd + 260*tclk}
 
 * INPUT
 vincm cm_src 0 pwl(0 0 200n {vcm})

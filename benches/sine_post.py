@@ -15,8 +15,8 @@ from twinsar.metrics import RecordError, analyse  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
 from twinsar.words import LSB, crossings, decode, ideal_code, read_table  # noqa: E402
 
-WORDS = 64
-CYCLES = 31
+WORDS = 32
+CYCLES = 15
 PERIOD = 1 / 60e6
 GATES = ["gtop0", "gtop1"]
 

@@ -162,3 +162,59 @@ figures and times.
      - one whole-circuit bench a corner gives function, wake-up, power and the top-plate range; CI prints its
        wall and CPU time
      - .ci/run output
+
+Review of the built macro
+-------------------------
+
+Held on the macro with every row met and the sampler and comparator drawn, by reading the cells, benches,
+model and flow, with short scratch runs and a sine through the whole circuit that the project did not have.
+Findings U5 and U6 (the controller's own supply and power, the clock-gate latches' setup and hold) belong to the
+work that draws the remaining cells and are not repaired here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - at ss_cold the first word after PD release read one code high: the top plates float through power-down,
+       and channel 1's first track recharged them from VREFP 8.3 ns before channel 0's bit-4 decision
+     - binding row
+     - each channel converts one frame that is never read before its first read frame, so every read frame
+       follows a conversion of its own channel
+     - top bench at every corner (wake_error); a design note with the probes
+   * - U2
+     - the whole-circuit benches drove VINP up to 0.74 V from t = 0 while VDD ramped from 0, forward-biasing the
+       input switches' p+ into their n-wells
+     - reliability
+     - every whole-circuit bench ramps the inputs' common mode with VDD; the pins tables bound VINP and VINN
+     - macro benches; README and datasheet pins tables
+   * - U3
+     - the wake from a PD pulse had run once, at ss_cold, on the schematic; after a long power-down the top
+       plates float
+     - binding row
+     - PD raised mid-conversion and released, short and long (top plates preset far from VREFP), on the drawn
+       netlist at every corner
+     - make pd-pulse at tt, ss_cold and ff_hot
+   * - U4
+     - the model was compared with the transistors on 16 held levels only
+     - model
+     - the top bench's levels pass through their values at the sampling instants on pieces of the
+       specification's sine, the slope's sign alternating
+     - top bench at every corner (function, wake_error, model_match)
+   * - U7
+     - on a sine near Nyquist at ss_cold the whole circuit lost 5.7 dB against an ideal quantizer of its own
+       samples: channel 0's hold, 3.5 ns after its sampling edge, moved channel 1's bit-2 decision through the
+       50 ohm references and the comparator preamplifier's 2 ns memory
+     - binding row
+     - the comparator clock rises 4.6 to 5.1 ns after each rising edge; a crosstalk bench in CI with its row
+     - crosstalk bench at every corner (row crosstalk); make sine at three corners
+   * - V1
+     - CI took 201 CPU minutes and would not land on a 2-core machine within 120 minutes
+     - CI
+     - planted faults aimed at rows that run once; attempts on the fit and the skew bench recorded
+     - .ci/run output

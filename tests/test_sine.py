@@ -48,6 +48,6 @@ def test_a_missing_gate_edge_fails():
 
 
 def test_an_ideal_quantizer_of_a_coherent_sine_reaches_nine_bits():
-    phase = 2 * np.pi * 31 * np.arange(64) / 64
+    phase = 2 * np.pi * 15 * np.arange(32) / 32
     codes = [sine_post.ideal_code(0.4 * 10 ** (-1 / 20) * np.sin(value + 0.3)) for value in phase]
     assert sine_post.sinad(codes)["sndr_db"] == pytest.approx(6.02 * 9 + 1.76 - 1.0, abs=2.0)

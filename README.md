@@ -29,10 +29,14 @@ switches' signal-dependent injection can reach it.
 | PD | input | 1 puts the macro to sleep; it must be 1 while VDD ramps, since it is the controller's only reset |
 | DOUT[8:0] | output | offset-binary word, first decision in bit 8 |
 | DVALID, DCH | output | one-cycle strobe every 6 cycles, and the channel the word came from |
-| READY | output | rises when channel 0's first frame starts, 60 cycles after PD falls |
+| READY | output | rises when channel 0's first read frame starts, 60 cycles after PD falls |
 
-Each channel samples on the falling clock edge 2.5 cycles into its frame and makes nine decisions on the rising
-edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles behind channel 0.
+Each channel samples on the falling clock edge 2.5 cycles into its frame and makes nine decisions after the
+rising edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles behind channel 0. The
+comparator clock rises 4.6 to 5.1 ns after each rising edge, once the other channel's hold and DAC moves of the
+falling edge before it have left the comparator's preamplifier, and falls with the clock. After PD falls each
+channel converts one frame that is never read (channel 0 from edge 48, channel 1 from edge 54), so that every
+frame that is read follows a conversion of its own channel.
 
 ## Results
 

@@ -31,7 +31,7 @@ commit e93eb34 with an empty HOME (2026-12-20).
 | DOUT[8:0] | output | offset-binary word, first decision in bit 8 |
 | DVALID | output | one-cycle strobe with each word, every 6 cycles |
 | DCH | output | channel of the word on DOUT (0 or 1) |
-| READY | output | rises when channel 0's first frame starts, 60 cycles after PD falls |
+| READY | output | rises when channel 0's first read frame starts, 60 cycles after PD falls |
 
 ## Operating conditions
 
@@ -104,8 +104,8 @@ Edges are counted in each channel's own frame; channel 1's frame starts six cycl
 | falling 0.5 | samp rises and tracking starts; the DAC returns to mid |
 | rising 2 | the controller drops track |
 | falling 2.5 | samp falls: the sampling instant. The top-plate switch opens, the input switches follow at least 150 ps later, then hold rises |
-| rising 3 to 11 | nine comparator decisions |
-| falling 3.5 to 10.5 | the controller reads each decision and moves the DAC, which settles in 6 ns |
+| rising 3 to 11 | nine comparator decisions; the comparator clock rises 4.6 to 5.1 ns after each edge and falls with the clock |
+| falling 3.5 to 10.5 | the controller reads each decision and moves the DAC, which settles in 6 ns, about 7 ns before the next comparator clock |
 | rising 12 | DOUT, DVALID and DCH change (the next frame's rising 0) |
 
 DOUT changes only on the rising edge that raises DVALID and holds each word for six cycles. It is offset
@@ -115,9 +115,11 @@ binary: code 256 is the first code above zero differential input, and one LSB is
 
 With PD at 1 the bias cell and its start-up branch are off, the clock gate at the pin parks the internal
 clock low, the controller is held in reset with every DAC control at 0, and the sampler holds. Only leakage
-flows, with CLK running or not. PD is asynchronous. Its release passes a two-flop synchronizer, and the first
-frame of channel 0 starts on the 60th rising edge after PD falls, when READY rises. The first word leaves 12
-cycles later, and words then follow every six cycles, alternating from channel 0. The bias settles within 1 %
+flows, with CLK running or not. PD is asynchronous. Its release passes a two-flop synchronizer. Each channel
+then converts one frame that is never read (channel 0 from the 48th rising edge after PD falls, channel 1 from
+the 54th), because the top plates float through power-down and a first track that recharges them would disturb
+the other channel's decisions. Channel 0's first read frame starts on the 60th rising edge after PD falls, when
+READY rises. The first word leaves 12 cycles later, and words then follow every six cycles, alternating from channel 0. The bias settles within 1 %
 in 69 ns, far inside the 1 us wait. Raising PD stops the conversion in progress at once; its word is
 never strobed.
 

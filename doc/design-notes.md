@@ -306,3 +306,91 @@ says so.
   forward-biasing the input switches' wells. The inputs' common mode now ramps with the supply. Runs: `.ci/run`
   on a clean clone of commit 486a2a0; the patched copy at ss_cold, samples 1 and 2, after the change (46.07 and
   46.19 dB, caught); the clean model, all 9 runs, after the change.
+
+## One channel beside the other, and the wake-up
+
+Runs here are on the extracted sampler and comparator and the other cells' schematics, at the corner named.
+
+- **Channel 0's hold moved channel 1's bit-2 decision at ss_cold.** A crosstalk bench (benches/crosstalk.sp)
+  drives both channels' controls from pwl sources through 1 kohm, so that channel 1 converts a -1 dBFS input
+  three times: once with channel 0 holding still, and twice while channel 0 tracks, samples, holds and moves
+  its DAC on a full-scale input of each sign, six cycles behind as the controller runs it. Channel 0's hold
+  rose 3.5 ns after its sampling edge, which is also the falling edge on which channel 1's DAC moves for bit 2.
+  VREFP fell 53.6 mV and VREFN rose 10.7 mV through their 50 ohm, and channel 1's held top-plate differential
+  jumped -30.6 mV. The top plates recovered with channel 0's bottom plates (about 1 ns; its PMOS switches to
+  VREFP run near saturation), so only 0.1 LSB was left on them at the comparator clock, 4.6 ns after the hold.
+  The preamplifier's output pole is about 2 ns at ss_cold (29.6 kohm on its 20 fF limiting capacitor, the latch
+  pair and wiring): it still held +59 mV a nanosecond after the jump and 8 mV at the clock. Referred to the
+  input through the preamplifier's gain this is -1.96 LSB at the bit-2 decision, -1.94 for the other sign of
+  channel 0's input, which are the wrong bit-2 decisions of channel 1 that the review found on a sine.
+  Run: `signoff sim` of the crosstalk bench at ss_cold with the clock gate as it was (scratch configuration).
+- **On-chip decoupling of the references made it worse.** The integral of a reference's error over time is
+  its 50 ohm times the charge that channel 0 draws at hold (about 0.24 pC from VREFP, whatever the input), and
+  a capacitor on the pin only spreads that integral towards the decision. 10 pF of cap_cmim on each reference
+  in each cdac gave -3.4 LSB at bit 2 against -1.2 LSB without, both read on the top plates through a 1 ns
+  filter before the preamplifier was probed. Doubling every cdac switch gave -0.43 LSB on the same filter: the
+  error comes earlier but not early enough, and every switch would load its bottom plate more.
+  Run: the crosstalk bench at ss_cold on scratch copies of the cdac.
+- **Fix: the comparator clock waits for the other channel's events.** The clock gate delays clk through ten
+  inverters of 1 um length and gates the comparator clock with both clk and the delayed clock: cclk rises
+  5.1 ns after clk at ss_cold (4.7 at tt, 4.6 at ff_hot) and still falls with clk, so the comparator is in
+  reset when the DAC moves and no pulse passes between a falling edge and the delayed one. A decision now
+  comes 8.6 ns after the other channel's hold at ss_cold, and its own DAC step has about 13 ns to settle in
+  place of 8.3. The comparator keeps at least 3.2 ns before the falling edge resets it, and the model adds
+  each channel's fitted clock delay to its decision time (cclk_delay, from the fit's skew deck: 4.80 ns at
+  tt, no late decision). With the clock 0.9 ns after clk the bit-2 error was still -1.28 LSB; through eight
+  stages (4.1 ns at ss_cold) the runs stopped, as the next entry says. The crosstalk row then reads 0.137 LSB
+  at ss_cold (bit 4, channel 0's track start), 0.042 at tt and 0.029 at ff_hot against 0.25.
+  Runs: the crosstalk bench at each corner; the clock gate alone at three corners for the delay.
+- **The delayed comparator clock stopped ngspice.** Seven of eleven crosstalk runs with the delayed clock
+  stopped with 'timestep too small' 0.1 to 0.5 ns after a comparator clock, naming track0. A comparator that
+  regenerated right after a CLK edge had always started from the short step that follows a source's
+  breakpoint; 5 ns later the step had grown. Wire estimates of 10 fF on the clock gate's track and cmp_en
+  inputs (their route from the controller) let one run through at ff_hot, but not tt. A pulse source that
+  drives only its own resistor now puts breakpoints 4.2 to 5.4 ns after each rising CLK edge in every bench
+  that clocks a comparator through the clock gate (macro.inc, the crosstalk bench, the fit's skew deck); with
+  them the crosstalk bench ran at tt, ss_cold and ff_hot, and the model fit at tt. A 0.5 ns maximum step and
+  rshunt = 1e12 did not help. Runs: the crosstalk bench at tt and ff_hot, each variant.
+- **Input steps coupled onto the held top plates.** With the delayed clock one frame of the crosstalk bench read
+  +1 LSB at bit 2. An input step of 0.36 V in 200 ps, a quarter period after a rising edge where the staircase
+  benches put theirs, now came 1.2 ns before the comparator clock and coupled through the open input switches
+  onto both channels' top plates (+7.9 and -6.7 mV). The crosstalk bench, the PD-pulse decks and the delay
+  sweep now change their inputs 1 ns after a falling edge, and the top bench's moving input joins its sine
+  pieces with ramps over four periods. Run: the crosstalk bench at ss_cold with both channels' top plates,
+  clocks and controls probed.
+- **The first word after PD release read one code high at ss_cold (432 for 431).** Through power-down the top
+  plates float, so each channel's first track recharged them to VREFP, and channel 1's first track starts on
+  the falling edge on which channel 0's DAC moves for bit 4, 8.3 ns before that decision. A scratch deck of
+  four conversions after release (inputs within the supplies, top plates at 0.6 V) gave, against a steady
+  frame: 0.525 against 0.114 pC from VREFP, VREFP down to 752 against 771 mV, 0.96 against 0.57 mA peak, vbn
+  kicked +13 against -5 mV with 1.63 against -0.30 mV left at the decision, and channel 0's residue 34 uV off.
+  The top bench's start, with its plates at 0 and 0.23 V, made the same step larger and flipped bit 4. A first
+  fix, both channels tracking once on edges 30 to 32 of the wake count, still left the first read frame unlike
+  a steady one: after a track alone the DAC sits at mid, and the first frame drew 0.116 against 0.063 pC from
+  VREFN. Fix: each channel converts one frame that is never read (channel 0 from edge 48, channel 1 from
+  edge 54), so every frame that is read follows a conversion of its own channel; READY stays at edge 60 and
+  the first word at edge 72. The first read frame then equals the steady frame to the printed digit (0.1152
+  against 0.1149 pC from VREFP, 0.0627 pC from VREFN, VREFP 771.45 mV, vbn -0.297 mV, residue -0.634 mV), and
+  the words are 431 80 431 431 431 80. Runs: the scratch deck at ss_cold with the old, the first and the final
+  controller; `make logic` and `make flow` on the final one.
+- **Inputs above VDD while it ramped.** The top, pd, PD-pulse and delay-sweep benches drove VINP at up to
+  0.74 V from time zero while VDD ramped from zero over 200 ns, forward-biasing the input switches' p+ into
+  their n-wells until about 81 ns. Each whole-circuit bench now ramps the inputs' common mode with VDD from
+  zero, and the differential input starts from zero. Run: pd at ff_hot, 2.03 uA after the change.
+- **A moving input read at the top-plate gate edge was 1 to 2 codes off against its slope.** The top bench's
+  levels now lie on pieces of the specification's sine (slopes 2.96 to 10.96 V/us, the sign alternating).
+  Read at the gate edge (gtop through VDD/2) every word but two missed by 1 or 2 codes at tt, always against
+  its slope: the sampled charge is fixed on bottom plates that lag the pins by the input switches' time
+  constant. The sampling instant is now the gate edge less each channel's tracking lag, read from bit 7's
+  bottom plates, and the deck's aperture (CLK pin to that instant) comes from the skew bench and the fit's
+  sample delay. Then at tt: code error 1, model difference 1, wake error 0, every input within 0.11 LSB of its
+  level at its instant. The one-code misses are words 7 and 8 at the 255/256 transition (+-0.3 LSB): a lag of
+  about 140 ps reads every word right, and bit 7's bottom plates understate it by about 45 ps, so a better
+  measure of the lag stays open. Run: top at tt, before and after (clock gate as it was).
+- **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
+  without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
+  fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
+  0.04 LSB), chgtol = 1e-13 in the front deck ('timestep too small' at tt, the gain moved 0.9 % at ss_cold),
+  a 1 ns maximum step in the skew bench (20 % faster, but five samples' skew moved by up to 13 ps).
+  Runs: model at tt on the patched and clean copies; the dac bench at tt on the patched copy; the skew bench
+  at ss_cold, five samples each way.
