@@ -1,7 +1,8 @@
 twinsar whole circuit on a coherent sine near Nyquist: 32 words against an ideal quantizer and the model
 
 * 15 cycles in 32 words at 10 MS/s (4.6875 MHz) at -1 dBFS; each channel's 16 words hold 15 cycles too, so
-* both channels' records are coherent. 32 words keep a corner within about an hour and a half of CPU. The common mode ramps with VDD and the sine starts once the ramp ends.
+* both channels' records are coherent. 32 words keep a corner within about an hour and a half of CPU. The
+* common mode ramps with VDD and the sine starts once the ramp ends.
 .param t_pd = 300n
 .include benches/macro.inc
 .param f_in = {15/32*10e6}
