@@ -152,14 +152,15 @@ stands in signoff/pending, which lists what is not met or not built yet.
 
 | command | what it does |
 |---|---|
-| `make top` | builds the co-simulated controller and runs the whole circuit at typical (wake-up, 16 stepped conversions, power) |
+| `make top` | builds the co-simulated controller and runs the whole circuit at typical (wake-up, 16 conversions of a moving input, power) |
 | `make layout` | draws the sampler and the comparator into build/gds/ with the kit's PCells |
 | `make check` | runs the Python tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make model` | fits and runs the real-number model at typical, two mismatch samples (sndr and offset_spur) |
 | `make crossed` | runs each block's shortest bench at the crossed corners (outside CI; doc/crossed-corners.md) |
 | `make logic` | the controller's reset test and its logic bench around the model, in Icarus |
 | `make flow` | the stock OpenROAD flow on the controller into build/flow/, then its slack, violations and power |
-| `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion at ss_cold, and the controller's output delay swept at tt |
+| `make sine` | whole circuit outside CI on a coherent sine near Nyquist (32 words) at tt, ss_cold and ff_hot, against an ideal quantizer of its own sampled inputs and the model fitted at the corner |
+| `make pd-pulse`, `make delay-sweep` | whole-circuit runs outside CI: a PD pulse in mid-conversion and a wake after a long power-down at tt, ss_cold and ff_hot, and the controller's output delay swept at tt |
 
 `.ci/run` installs the Python packages (pytest, numpy) and calls `make check`, then prints its wall and CPU
 time. It expects ngspice 45 with vlnggen, Verilator, Icarus Verilog (the model and the logic bench), KLayout's Python
