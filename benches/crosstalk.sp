@@ -20,13 +20,6 @@ rvrefn vrefn_src vrefn 50
 rvinp vinp_src vinp 50
 rvinn vinn_src vinn 50
 
-* SIMULATOR BREAKPOINTS
-* vbreak drives only its own resistor. Its corners, 4.2 to 5.4 ns after each rising CLK edge, are breakpoints just
-* before the delayed comparator clocks (4.8 to 5.4 ns), so that each regeneration starts from a short step;
-* without them ngspice stopped with 'timestep too small' at a regeneration in seven of eleven crosstalk runs.
-vbreak break 0 pulse(0 1 {tclk/4 + 4.2n} 0.4n 0.4n 0.4n {tclk})
-rbreak break 0 1k
-
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50

@@ -20,9 +20,10 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 .include benches/top_input.inc
 
 * INPUT
-* The common mode ramps with VDD and the differential input starts from zero, so neither input rises more than
-* 0.3 V above VDD while it ramps.
-vincm cm_src 0 pwl(0 0 200n {vcm})
+* Both inputs stay at 0 V while VDD ramps and reach the common mode and the first level over the next 100 ns, so
+* neither rises above VDD. With the inputs ramping beside VDD the run stopped with 'timestep too small' at
+* 151 ns at ss_cold.
+vincm cm_src 0 pwl(0 0 200n 0 300n {vcm})
 einp vinp_src cm_src vdiff 0 0.5
 einn vinn_src cm_src vdiff 0 -0.5
 

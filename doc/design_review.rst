@@ -211,7 +211,8 @@ work that draws the remaining cells and are not repaired here.
        samples: channel 0's hold, 3.5 ns after its sampling edge, moved channel 1's bit-2 decision through the
        50 ohm references and the comparator preamplifier's 2 ns memory
      - binding row
-     - the comparator clock rises 4.6 to 5.1 ns after each rising edge; a crosstalk bench in CI with its row
+     - not repaired yet: a crosstalk bench in CI with its row (unmet, pending); a later comparator clock cured
+       the bench but stopped the whole-circuit runs, and was not kept
      - crosstalk bench at every corner (row crosstalk); make sine at three corners
    * - V1
      - CI took 201 CPU minutes and would not land on a 2-core machine within 120 minutes

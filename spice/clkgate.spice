@@ -38,57 +38,19 @@ xmp_ek2 cmp_en_l clk_b cmp_en_kp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p a
 xmn_ek2 cmp_en_l clk cmp_en_kn vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
 xmn_ek1 cmp_en_kn cmp_en_lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
 
-* COMPARATOR CLOCK DELAY
-* A decision waits until the residue has settled from its own DAC step and from the other channel's sampling,
-* hold and DAC moves on the falling edge before it, and until the preamplifier's output (a 2 ns pole at
-* ss_cold) has shed them: clk to cclk 5.1 ns at ss_cold, 4.7 at tt and 4.6 at ff_hot, which leaves the
-* comparator at least 3.2 ns before the falling edge resets it.
-xmp_d1 clk_d1 clk vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; L 1 um for delay, about 0.46 ns a stage at ss_cold; 0.9 um2 of gate on clk
-xmn_d1 clk_d1 clk vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; half the PMOS for a mid-rail trip
-xmp_d2 clk_d2 clk_d1 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d2 clk_d2 clk_d1 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d3 clk_d3 clk_d2 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d3 clk_d3 clk_d2 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d4 clk_d4 clk_d3 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d4 clk_d4 clk_d3 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d5 clk_d5 clk_d4 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d5 clk_d5 clk_d4 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d6 clk_d6 clk_d5 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d6 clk_d6 clk_d5 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d7 clk_d7 clk_d6 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d7 clk_d7 clk_d6 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d8 clk_d8 clk_d7 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d8 clk_d8 clk_d7 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d9 clk_d9 clk_d8 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d9 clk_d9 clk_d8 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d10 clk_d10 clk_d9 vdd vdd sg13_lv_pmos w=0.6u l=1u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; as the first stage
-xmn_d10 clk_d10 clk_d9 vss vss sg13_lv_nmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as the first stage
-xmp_d11 clk_d11 clk_d10 vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; sharpens the slow edge
-xmn_d11 clk_d11 clk_d10 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; as above
-xmp_d12 clk_dly clk_d11 vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; the NAND3's 3.75 um of clk_dly gates
-xmn_d12 clk_dly clk_d11 vss vss sg13_lv_nmos w=0.75u l=0.13u ng=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u ; half the PMOS
-
 * COMPARATOR CLOCK GATE
-* NAND(clk_dly, clk, cmp_en_l): cclk rises with the delayed clock and falls with clk, so the comparator is in
-* reset when the controller moves the DAC, and no pulse passes between a falling edge and the delayed one.
-* clk_dly sits next to the output, the late rising input.
-xmp_cg1 cclk_b clk_dly vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the 6u buffer in ~40 ps
+* NAND(clk, cmp_en_l) with clk next to the output, the late input
+xmp_cg1 cclk_b clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; drives the 6u buffer in ~40 ps
 xmp_cg2 cclk_b cmp_en_l vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as above
-xmp_cg3 cclk_b clk vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as above
-xmn_cg3 cclk_b clk_dly cclk_m vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; 3-stack, 0.75u effective
-xmn_cg2 cclk_m clk cclk_n vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; as above
-xmn_cg1 cclk_n cmp_en_l vss vss sg13_lv_nmos w=2.25u l=0.13u ng=1 as=0.765p ad=0.765p ps=5.18u pd=5.18u ; as above
+xmn_cg2 cclk_b clk cclk_n vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; 2-stack, 0.75u effective
+xmn_cg1 cclk_n cmp_en_l vss vss sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u ; as above
 
 * CCLK DRIVER
 xmp_cclk cclk cclk_b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u ; 45 fF in ~60 ps
 xmn_cclk cclk cclk_b vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.38p ps=5.36u pd=2.76u ; as above
 
 * WIRE LOAD
-* estimates: samp runs about 100 um to the sampler's input buffer, cclk about 50 um to the comparator, track and
-* cmp_en about 100 um from the controller. Without the last two, ngspice stopped with 'timestep too small' at
-* the delayed comparator clock, naming track0.
+* estimates: samp runs about 100 um to the sampler's input buffer, cclk about 50 um to the comparator
 cwire_samp samp vss 10f
 cwire_cclk cclk vss 5f
-cwire_track track vss 10f
-cwire_cmp_en cmp_en vss 10f
 .ends

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from twinsar.levels import (BEFORE, HALF, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
+from twinsar.levels import (BEFORE, HALF, INPUT_RISE, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
                             include_text, input_text, ideal_sar, input_points, piece, sampling_edge, slope)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -108,7 +108,8 @@ def test_slopes_alternate_and_reach_the_sine_near_mid_scale():
 def test_input_stays_within_full_scale_and_starts_from_zero():
     points = input_points()
     assert points[0] == (0.0, 0.0)
-    assert points[1][0] == SUPPLY_RAMP
+    assert points[1] == (SUPPLY_RAMP, 0.0)
+    assert points[2][0] == SUPPLY_RAMP + INPUT_RISE
     assert all(abs(value) <= 0.4 for _, value in points)
     times = [time for time, _ in points]
     assert times == sorted(times) and len(set(times)) == len(times)

@@ -81,6 +81,7 @@ BEFORE = 2 * PERIOD + 2e-9     # piece start before the sampling instant
 AFTER = 3e-9                   # piece end after it
 POINT = 1e-9                   # PWL spacing inside a piece: at most 0.03 LSB from the sine
 SUPPLY_RAMP = 200e-9           # as VDD in benches/macro.inc
+INPUT_RISE = 100e-9            # the input's rise to its first level, once VDD is up
 
 
 def sampling_edge(number):
@@ -112,7 +113,7 @@ def piece(number, offset, levels=LEVELS):
 
 def input_points(levels=LEVELS):
     """(time, differential volts) of the whole input, from zero at time 0, before the aperture delay."""
-    points = [(0.0, 0.0), (SUPPLY_RAMP, piece(0, -BEFORE, levels))]
+    points = [(0.0, 0.0), (SUPPLY_RAMP, 0.0), (SUPPLY_RAMP + INPUT_RISE, piece(0, -BEFORE, levels))]
     count = round((BEFORE + AFTER) / POINT)
     for number in range(len(levels)):
         centre = sampling_edge(number)

@@ -31,11 +31,9 @@ switches' signal-dependent injection can reach it.
 | DVALID, DCH | output | one-cycle strobe every 6 cycles, and the channel the word came from |
 | READY | output | rises when channel 0's first read frame starts, 60 cycles after PD falls |
 
-Each channel samples on the falling clock edge 2.5 cycles into its frame and makes nine decisions after the
-rising edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles behind channel 0. The
-comparator clock rises 4.6 to 5.1 ns after each rising edge, once the other channel's hold and DAC moves of the
-falling edge before it have left the comparator's preamplifier, and falls with the clock. After PD falls each
-channel converts one frame that is never read (channel 0 from edge 48, channel 1 from edge 54), so that every
+Each channel samples on the falling clock edge 2.5 cycles into its frame and makes nine decisions on the rising
+edges 3 to 11; its word leaves on edge 12 with DVALID. Channel 1 runs six cycles behind channel 0. After PD falls
+each channel converts one frame that is never read (channel 0 from edge 48, channel 1 from edge 54), so that every
 frame that is read follows a conversion of its own channel.
 
 ## Results
@@ -43,11 +41,13 @@ frame that is read follows a conversion of its own channel.
 The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png), and every bench
 simulates their extracted netlists, capacitance only. The cdac, bias, clkgate and clkbuf are simulated from the
 schematic with estimated wire loads. The model's rows come from the real-number model, fitted at the same corner
-and mismatch sample from short runs of those same netlists. The figures are those of `.ci/run` on a clean clone
-of commit e93eb34 with an empty HOME (2026-12-20), which ended SIGNOFF PASS for all three configurations
-(twinsar.toml, sampler.toml and comparator.toml). Only SIGNOFF PASS signs a configuration off. signoff/pending
-lists what is still open: budget lines of the plan, CI time and a tool defect, none of them a row of the
-specification. doc/datasheet.md gives the same figures as a datasheet.
+and mismatch sample from short runs of those same netlists. The table below gives the figures of `.ci/run` on a
+clean clone of the landed commit e93eb34 with an empty HOME (2026-12-20), which ended SIGNOFF PASS for all three
+configurations (twinsar.toml, sampler.toml and comparator.toml). The work after it (the wake frames, the moving
+input in the top bench, the crosstalk bench and the faults aimed at single runs) has no clean-clone CI figure
+yet: its own runs are listed after the table, each with the run that made it. Only SIGNOFF PASS signs a
+configuration off. signoff/pending lists what is still open, including the crosstalk row, which is unmet.
+doc/datasheet.md gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
@@ -76,12 +76,19 @@ and the fs/2 spur -38.2 to -67.7 dBFS, set by the comparators' offsets (-4.0 to 
 comparator noise (0.16 to 0.23 mV) and kT/C (0.075 to 0.105 mV) at the input are estimates, from .noise and
 from the array's capacitance. The model's equalized spectrum at ff_hot, the worst corner, is in the datasheet.
 
-The top bench's post fits the model at its own corner, runs it on the 16 words' sampled inputs with its noise
-terms at zero (the transient has none), and prints the worst code difference. At ss_cold the first word after power-down release came out one
-code high (432 for an input 0.5 LSB below the 431/432 transition at bit 4), while the same level converted 1.4 us
-later gave 431. The model, which has no wake-up transient, gave 431, so function, wake_error and the model's
-agreement read 1 LSB there, within their limits. Every other word of the three runs equals its ideal code and the
-model's. The cause is not found yet (design notes).
+The top bench's post fits the model at its own corner, runs it on the 16 words' sampled inputs with their slopes
+and its noise terms at zero (the transient has none), and prints the worst code difference. Each level lies on a
+piece of the specification's sine at its sampling instant (2.96 to 10.96 V/us, the sign alternating), and that
+instant is the top-plate switch's gate edge less the channel's tracking lag, read from bit 7's bottom plates.
+
+Each channel now converts one frame that is never read after PD falls, because the top plates float through
+power-down and a first track that recharged them disturbed the other channel's decision (432 for 431 at ss_cold
+in the landed macro). The review's finding on a sine at ss_cold is not repaired: channel 0's hold, 3.5 ns after
+its sampling edge, pulls VREFP down by 54 mV through its 50 ohm while channel 1's DAC settles for its bit-2
+decision, and the comparator's preamplifier, a 2 ns pole at ss_cold, still remembers it at the decision 4.8 ns
+later. The crosstalk bench reads -1.96 LSB there, against 0.25 for its row, which stands in signoff/pending. A
+comparator clock 5 ns later cured it in that bench (0.14 LSB) but made the whole-circuit runs stop or crawl, so
+it was not kept; the design notes hold the probes and the three attempts.
 
 The logic bench drives the model, with an ideal converter's parameters, through every code, eight levels at
 and beyond full scale and beside zero, and 192 power-down pulses raised at each of the 12 frame positions and
@@ -107,10 +114,22 @@ The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner
 comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
 (doc/crossed-corners.md).
 
-The four planted faults are each caught in that run: a missing Via1 in the comparator's layout (LVS in
+Runs of this work, each a `signoff sim` of one bench on the final circuit unless named otherwise:
+
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| crosstalk (row crosstalk, at most 0.25 LSB) | 0.094 | 1.958 | 0.153 | crosstalk bench, each corner |
+| sndr_nominal (project row, at least 50 dB) | 53.99 | | | model bench at tt without mismatch |
+| sndr, 3 mismatch samples | 53.83 to 54.08 | | | model bench at tt |
+| top bench, moving input | TOP_TT | TOP_SS | TOP_FF | top bench, each corner |
+
+The four planted faults were each caught in that run: a missing Via1 in the comparator's layout (LVS in
 comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights), one half-unit where bit 2's group of
 four belongs in the cdac (sndr, through the model's fit), and a wake count that ends one edge late in the
-controller (logic_bench).
+controller (logic_bench). The cdac faults now aim at the project rows dac_weights_typical and sndr_nominal, which
+run once, and the wake-count fault makes the frames start one edge late; in the clean-clone run of commit 8392205
+(which failed on its top bench, see below) all three of twinsar.toml's faults and the comparator's layout fault
+were caught.
 
 ## Benches
 
@@ -135,14 +154,14 @@ A run's minutes are its wall time in that CI run, from its folder's file times; 
 so they stand for its CPU time under CI's load. signoff runs the planted faults after the rows, 13 minutes
 in that run, most of it the model's nine runs for cdac_bit2_unit.
 
-CI time: that `.ci/run` took 3001 s on 8 cores and 201 CPU minutes (12078 s). The bars are 30 minutes on 8
-cores and under 200 CPU minutes, and both are missed: the CPU time by about a minute and the wall time by 20
-minutes. The rows take 36 minutes, set by the ss_cold top run with its post's fit, and the faults 13 minutes
-after them. On a 2-core machine the 201 CPU minutes would take about 100 minutes of the 120 that CI has. The
-attempts to shorten the runs are in the design notes, and signoff/pending keeps both misses. The first CI run
-of this work (commit 486a2a0, 2971 s and 199 CPU minutes) failed: the stock flow joined the calling make's job
-server and stopped, and one fit of the patched copy stopped, so the sndr fault was not caught. Both are mended
-(design notes).
+CI time: the landed macro's `.ci/run` took 3001 s on 8 cores and 201 CPU minutes (12078 s, commit e93eb34). The
+bar is now 160 CPU minutes, so that CI lands on a 2-core machine, and the specification's aim is 30 minutes; both
+are missed and stand in signoff/pending. The planted cdac faults now aim at rows that run once, which saves about
+26 CPU minutes, and the crosstalk bench adds three runs. The one clean-clone run of this work (commit 8392205, an
+empty HOME, beside other simulations held at low priority) took 4494 s and 353 CPU minutes and failed: with a
+comparator clock 5 ns after the clock edge, since reverted, its top bench timed out at tt and ff_hot and stopped at
+ss_cold. No clean-clone figure of the final commit was taken in this work. The attempts to shorten the runs are in
+the design notes.
 
 ## Running it
 

@@ -89,8 +89,15 @@ mismatch samples at each corner.
 | bias settling to 1 % | from VDD final and from PD falling | 56.0 | 61.7 | 69.0 | ns | schematic |
 | controller setup and hold slack | slow and fast Liberty corners, 5 % derate | 0.087 (hold) | | 1.057 (setup) | ns | routed controller |
 
-At ss_cold the first word after PD release read one code above its steady code (432 against 431, for an input
-0.5 LSB below that transition); every other word of the whole-circuit runs equals its ideal code. The power-down
+The figures are those of the landed macro's clean-clone CI run (commit e93eb34). There, at ss_cold, the first word
+after PD release read one code above its steady code (432 against 431); each channel now converts one unread frame
+after release, which makes the first read frame a steady one (design notes).
+
+**Known limitation.** At ss_cold channel 0's hold, 3.5 ns after its sampling edge, disturbs the 50 ohm references
+while channel 1 settles for its bit-2 decision, and the comparator's preamplifier still remembers it at the
+decision: -1.96 LSB at the input in the crosstalk bench (0.094 LSB at tt, 0.153 at ff_hot), against the 0.25 LSB
+that the project allows. Near fs/2 this makes channel 1 read up to 2 LSB too large in magnitude above about
+230 mV, which the model, fitted on single-channel runs, does not show. The repair is open (README). The power-down
 current is judged at ff_hot alone, where leakage is highest, and the analog power at tt alone.
 Each row is the one of the same name in the README's results table, with the same limit.
 
@@ -104,8 +111,8 @@ Edges are counted in each channel's own frame; channel 1's frame starts six cycl
 | falling 0.5 | samp rises and tracking starts; the DAC returns to mid |
 | rising 2 | the controller drops track |
 | falling 2.5 | samp falls: the sampling instant. The top-plate switch opens, the input switches follow at least 150 ps later, then hold rises |
-| rising 3 to 11 | nine comparator decisions; the comparator clock rises 4.6 to 5.1 ns after each edge and falls with the clock |
-| falling 3.5 to 10.5 | the controller reads each decision and moves the DAC, which settles in 6 ns, about 7 ns before the next comparator clock |
+| rising 3 to 11 | nine comparator decisions |
+| falling 3.5 to 10.5 | the controller reads each decision and moves the DAC, which settles in 6 ns |
 | rising 12 | DOUT, DVALID and DCH change (the next frame's rising 0) |
 
 DOUT changes only on the rising edge that raises DVALID and holds each word for six cycles. It is offset

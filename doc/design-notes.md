@@ -331,32 +331,32 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   filter before the preamplifier was probed. Doubling every cdac switch gave -0.43 LSB on the same filter: the
   error comes earlier but not early enough, and every switch would load its bottom plate more.
   Run: the crosstalk bench at ss_cold on scratch copies of the cdac.
-- **Fix: the comparator clock waits for the other channel's events.** The clock gate delays clk through ten
-  inverters of 1 um length and gates the comparator clock with both clk and the delayed clock: cclk rises
-  5.1 ns after clk at ss_cold (4.7 at tt, 4.6 at ff_hot) and still falls with clk, so the comparator is in
-  reset when the DAC moves and no pulse passes between a falling edge and the delayed one. A decision now
-  comes 8.6 ns after the other channel's hold at ss_cold, and its own DAC step has about 13 ns to settle in
-  place of 8.3. The comparator keeps at least 3.2 ns before the falling edge resets it, and the model adds
-  each channel's fitted clock delay to its decision time (cclk_delay, from the fit's skew deck: 4.80 ns at
-  tt, no late decision). With the clock 0.9 ns after clk the bit-2 error was still -1.28 LSB; through eight
-  stages (4.1 ns at ss_cold) the runs stopped, as the next entry says. The crosstalk row then reads 0.137 LSB
-  at ss_cold (bit 4, channel 0's track start), 0.042 at tt and 0.029 at ff_hot against 0.25.
-  Runs: the crosstalk bench at each corner; the clock gate alone at three corners for the delay.
-- **The delayed comparator clock stopped ngspice.** Seven of eleven crosstalk runs with the delayed clock
-  stopped with 'timestep too small' 0.1 to 0.5 ns after a comparator clock, naming track0. A comparator that
-  regenerated right after a CLK edge had always started from the short step that follows a source's
-  breakpoint; 5 ns later the step had grown. Wire estimates of 10 fF on the clock gate's track and cmp_en
-  inputs (their route from the controller) let one run through at ff_hot, but not tt. A pulse source that
-  drives only its own resistor now puts breakpoints 4.2 to 5.4 ns after each rising CLK edge in every bench
-  that clocks a comparator through the clock gate (macro.inc, the crosstalk bench, the fit's skew deck); with
-  them the crosstalk bench ran at tt, ss_cold and ff_hot, and the model fit at tt. A 0.5 ns maximum step and
-  rshunt = 1e12 did not help. Runs: the crosstalk bench at tt and ff_hot, each variant.
+- **A later comparator clock cured it in the crosstalk bench, but the whole circuit would not simulate with it
+  (third attempt, not kept).** The clock gate delayed clk through ten inverters of 1 um length and gated the
+  comparator clock with both clk and the delayed clock, so that cclk rose 5.1 ns after clk at ss_cold (4.7 at
+  tt, 4.6 at ff_hot) and still fell with clk. A decision then came 8.6 ns after the other channel's hold, and the
+  crosstalk row read 0.139 LSB at ss_cold and 0.042 at tt against 0.25; the model took each channel's fitted
+  clock delay (cclk_delay, kept in the model and the fit). With the clock 0.9 ns after clk the bit-2 error was
+  still -1.28 LSB. But seven of eleven crosstalk runs with the delayed clock stopped with 'timestep too small'
+  0.1 to 0.5 ns after a comparator clock, naming track0: a comparator that regenerated right after a CLK edge had
+  always started from the short step that follows a source's breakpoint, and 5 ns later the step had grown.
+  Wire estimates of 10 fF on the clock gate's track and cmp_en inputs, a 0.5 ns maximum step and rshunt = 1e12
+  did not help; a pulse source driving only its own resistor, with breakpoints 4.2 to 5.4 ns after each rising
+  edge, carried the crosstalk bench through at tt, ss_cold and ff_hot in scratch runs. In the clean-clone CI run
+  of commit 8392205 (run beside other simulations at low priority) the top bench then took more than 60 CPU
+  minutes at tt and ff_hot and timed out, stopped with 'timestep too small' at 2.14 us at ss_cold, and the
+  crosstalk bench stopped at ff_hot. The clock gate went back to its landed form, and the crosstalk row stays
+  unmet and pending at 1.96 LSB with these three attempts. Still open: a fix that keeps each regeneration right
+  after a clock edge and still leaves no memory of the hold in the preamplifier at the decision (a hold edge
+  nearer the sampling edge in the drawn sampler, or a faster preamplifier pole).
+  Runs: the crosstalk bench at each corner, each variant; the clock gate alone at three corners; `.ci/run` on
+  a clean clone of commit 8392205 (4494 s, failed).
 - **Input steps coupled onto the held top plates.** With the delayed clock one frame of the crosstalk bench read
   +1 LSB at bit 2. An input step of 0.36 V in 200 ps, a quarter period after a rising edge where the staircase
   benches put theirs, now came 1.2 ns before the comparator clock and coupled through the open input switches
   onto both channels' top plates (+7.9 and -6.7 mV). The crosstalk bench, the PD-pulse decks and the delay
-  sweep now change their inputs 1 ns after a falling edge, and the top bench's moving input joins its sine
-  pieces with ramps over four periods. Run: the crosstalk bench at ss_cold with both channels' top plates,
+  sweep now change their inputs 1 ns after a falling edge, clear of any comparator clock, and the top bench's
+  moving input joins its sine pieces with ramps over four periods. Run: the crosstalk bench at ss_cold with both channels' top plates,
   clocks and controls probed.
 - **The first word after PD release read one code high at ss_cold (432 for 431).** Through power-down the top
   plates float, so each channel's first track recharged them to VREFP, and channel 1's first track starts on
