@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.getcwd())
 
-from top_post import run_header  # noqa: E402
-from twinsar.fit import FitError, fit, params_text  # noqa: E402
+from top_post import quiet_fit  # noqa: E402
+from twinsar.fit import FitError  # noqa: E402
 from twinsar.metrics import RecordError, analyse  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
 from twinsar.words import LSB, crossings, decode, ideal_code, read_table  # noqa: E402
@@ -42,19 +42,8 @@ def sinad(codes):
 def model_codes(inputs, channels):
     """The model, fitted at this corner with its noise terms at zero, on the sampled inputs in the same order."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    if not os.path.isfile(header):
-        header = run_header(folder)
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not os.path.isfile(netlist):
-        netlist = folder / "cells.spice"
     try:
-        params, _, _ = fit(folder / "model_fit", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
-        for name in list(params):
-            if name.startswith(("noise_", "ktc_")):
-                params[name] = 0.0
-        params_path = folder / "model_sine.params"
-        params_path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
+        params_path, _ = quiet_fit(folder, "model_sine.params")
         levels = folder / "model_levels.txt"
         levels.write_text("".join(f"{value:.9g}\n" for value in inputs))
         rows, _ = run_model(build(folder), params_path, 1, folder / "model_words.txt", len(inputs),

@@ -97,6 +97,24 @@ def run_header(folder):
     return path
 
 
+def quiet_fit(folder, name):
+    """The model fitted at this run's corner, its noise terms at zero, written to `name` in the run's folder;
+    returns the file and the fit's CPU seconds per deck."""
+    header = os.environ.get("SIGNOFF_HEADER", "")
+    if not os.path.isfile(header):
+        header = run_header(folder)
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if not os.path.isfile(netlist):
+        netlist = folder / "cells.spice"
+    params, _, cpu = fit(folder / "model_fit", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
+    for parameter in list(params):
+        if parameter.startswith(("noise_", "ktc_")):
+            params[parameter] = 0.0
+    path = folder / name
+    path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
+    return path, cpu
+
+
 def model_difference(table, words):
     """Worst code difference of the model, fitted at this corner, on the words' inputs in the same order.
 
@@ -104,19 +122,8 @@ def model_difference(table, words):
     goes to it as read channel 0's mean aperture after the word's CLK edge, with its slope there. The transient
     has no noise, so the model runs here with its noise terms at zero."""
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    header = os.environ.get("SIGNOFF_HEADER", "")
-    if not os.path.isfile(header):
-        header = run_header(folder)
-    netlist = os.environ.get("SIGNOFF_NETLIST", "")
-    if not os.path.isfile(netlist):
-        netlist = folder / "cells.spice"
     try:
-        params, _, cpu = fit(folder / "model_fit", header, netlist, float(os.environ["SIGNOFF_TEMP"]))
-        for name in list(params):
-            if name.startswith(("noise_", "ktc_")):
-                params[name] = 0.0
-        params_path = folder / "model_agreement.params"
-        params_path.write_text(params_text(params, "twinsar model fitted at this corner, noise terms at zero"))
+        params_path, cpu = quiet_fit(folder, "model_agreement.params")
         levels = folder / "model_levels.txt"
         aperture = np.mean([word.sampled_at - word.clock_edge for word in words if word.channel == 0])
         differential = table["vinp"] - table["vinn"]
