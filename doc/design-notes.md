@@ -376,7 +376,11 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
 - **Inputs above VDD while it ramped.** The top, pd, PD-pulse and delay-sweep benches drove VINP at up to
   0.74 V from time zero while VDD ramped from zero over 200 ns, forward-biasing the input switches' p+ into
   their n-wells until about 81 ns. Each whole-circuit bench now ramps the inputs' common mode with VDD from
-  zero, and the differential input starts from zero. Run: pd at ff_hot, 2.03 uA after the change.
+  zero, and the differential input starts from zero. Run: pd at ff_hot, 2.03 uA after the change. The top bench
+  with its moving input then stopped with 'timestep too small' at 151 ns at ss_cold, inside the ramp, so it now
+  holds both inputs at 0 V until VDD is up and brings them to the common mode and the first level over the next
+  100 ns; it then ran through at ss_cold (16 words, code error 2, wake error 0, model difference 2, the last
+  pending). Runs: top at ss_cold, both forms.
 - **A moving input read at the top-plate gate edge was 1 to 2 codes off against its slope.** The top bench's
   levels now lie on pieces of the specification's sine (slopes 2.96 to 10.96 V/us, the sign alternating).
   Read at the gate edge (gtop through VDD/2) every word but two missed by 1 or 2 codes at tt, always against
