@@ -121,7 +121,7 @@ Runs of this work, each a `signoff sim` of one bench on the final circuit unless
 | crosstalk (row crosstalk, at most 0.25 LSB) | 0.094 | 1.958 | 0.153 | crosstalk bench, each corner |
 | sndr_nominal (project row, at least 50 dB) | 53.99 | | | model bench at tt without mismatch |
 | sndr, 3 mismatch samples | 53.83 to 54.08 | | | model bench at tt |
-| top bench, moving input: words, code error, wake error, model difference (LSB) | 16, 1, 0, 1 | 16, 2, 0, 2 | 16, 1, 0, 1 | top bench at each corner; ss_cold on the final deck, tt and ff_hot on the deck before its inputs were held at 0 V through the VDD ramp (that deck stopped at 151 ns at ss_cold) |
+| top bench, moving input: words, code error, wake error, model difference (LSB) | 16, 1, 0, 1 | 16, 2, 0, 2 | 16, 1, 0, 1 | top bench at each corner, final deck (the deck before it, with the inputs ramping beside VDD, gave the same at tt and ff_hot and stopped at 151 ns at ss_cold) |
 
 The four planted faults were each caught in that run: a missing Via1 in the comparator's layout (LVS in
 comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights), one half-unit where bit 2's group of

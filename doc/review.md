@@ -28,7 +28,7 @@ e93eb34 with an empty HOME, where the sampler and the comparator are simulated f
 | T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
 | T6 | wake-up only from power-up | `make pd-pulse` at tt, ss_cold and ff_hot on the drawn netlist; logic bench | reopened by U3: the PD pulse on the drawn netlist ran at ss_cold only (below); the logic bench raises PD at each of the 12 frame positions and releases it at 16 clock phases, 0 failures |
 | T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: CI took 3001 s and 201 CPU minutes on commit e93eb34 against 30 minutes and 200 CPU minutes; the top bench takes 24 to 31 minutes a corner with its post's fit (README, signoff/pending) |
-| U1 | the first word after PD release read one code high at ss_cold | scratch deck of four conversions after release at ss_cold, with probes (design notes); top bench at every corner (wake_error) | fixed: each channel converts one unread frame first; in the scratch deck the first read frame equals the steady frame to the printed digit (reference charge, VREFP, vbn, residue) and the words are exact. Top bench: wake error 0 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner; ss_cold on the final deck, tt and ff_hot on the deck before its last input-ramp change) |
+| U1 | the first word after PD release read one code high at ss_cold | scratch deck of four conversions after release at ss_cold, with probes (design notes); top bench at every corner (wake_error) | fixed: each channel converts one unread frame first; in the scratch deck the first read frame equals the steady frame to the printed digit (reference charge, VREFP, vbn, residue) and the words are exact. Top bench: wake error 0 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner, final deck) |
 | U2 | inputs above VDD while it ramps | every whole-circuit bench; README and datasheet pins tables | closed: the top bench holds its inputs at 0 V until VDD is up, the other whole-circuit benches ramp them with VDD, and the pins tables bound VINP and VINN to VDD + 0.3 V |
 | U3 | the wake from a PD pulse on the drawn netlist | `make pd-pulse`: a short pulse in mid-conversion and a long power-down with the top plates preset far from VREFP, at tt, ss_cold and ff_hot | open: ss_cold only, in the wake-up work's own runs (short pulse 0 LSB on the first form of the fix, long power-down 0 LSB on the final controller); tt and ff_hot were started and stopped for lack of time |
 | U4 | the model met the transistors only on held levels | top bench with each level on a piece of the specification's sine at its sampling instant | closed for function and wake-up: 16 words at every corner, code error 1, 2 and 1 LSB and wake error 0 at tt, ss_cold and ff_hot (limit 2); the model differs by 1, 2 and 1 LSB, so model_match_corners is unmet at ss_cold and pending (the crosstalk of U7 and the aperture estimate) |
