@@ -74,7 +74,7 @@ ccmpb cmpb 0 10f
 .tran 5n 810n uic
 
 .control
-save v(samp) v(xcdac.holdn) v(xcdac.holdp) v(xsampler.gtop) v(xsampler.enb) v(xsampler.xsidep.gate) v(xsampler.xsiden.gate)
+save v(samp) v(hold) v(xcdac.holdn) v(xcdac.holdp) v(xsampler.gtop) v(xsampler.enb) v(xsampler.xsidep.gate) v(xsampler.xsiden.gate)
 run
 let samples = 4
 let period = 200e-9
@@ -87,6 +87,7 @@ let rise_gap = vector(samples)
 let fall_gap = vector(samples)
 let top_gap = vector(samples)
 let hold_delay = vector(samples)
+let port_delay = vector(samples)
 let index = 0
 while index < samples
   let instant = first + index * period
@@ -114,6 +115,10 @@ while index < samples
   let sampfall = 1
   meas tran sampfall when v(samp)=$&vdd_half fall=1 from=$&edge to=$&readout > /dev/null
   let hold_delay[index] = holdrise - sampfall
+* the sampler's own hold port, both edges at VDD/2
+  let holdport = 1
+  meas tran holdport when v(hold)=$&vdd_half rise=1 from=$&edge to=$&readout > /dev/null
+  let port_delay[index] = holdport - sampfall
 * samp rises: hold falls, then input switches on
   let from = start - 2e-9
   let closep = -1
@@ -137,6 +142,7 @@ let bbm_rise_ps = vecmin(rise_gap) * 1e12
 let bbm_fall_ps = vecmin(fall_gap) * 1e12
 let top_to_switch_ps = vecmin(top_gap) * 1e12
 let hold_delay_ps = vecmax(hold_delay) * 1e12
-print bbm_rise_ps bbm_fall_ps top_to_switch_ps hold_delay_ps
+let samp_to_hold_ps = vecmax(port_delay) * 1e12
+print bbm_rise_ps bbm_fall_ps top_to_switch_ps hold_delay_ps samp_to_hold_ps
 .endc
 .end
