@@ -235,8 +235,9 @@ NTAP_BOTTOM = YP + PMOS_HEIGHT + 0.6
 EDGE = NTAP_BOTTOM + 1.0 + 0.9   # top edge: bottom-plate pins and the top-plate bus
 
 # CONTROL LOGIC ON THE AXIS
-# stages in signal order, with the top-plate gate driver on the axis, equally far from both switches
-LOGIC_ORDER = ["switchon", "switchdelay", "hold_", "hold1", "hold2", "holddelay", "samp", "track", "gtop",
+# the hold stages first, then the rest in signal order: no long net runs beside sampb and track;
+# the top-plate gate driver near the axis, about equally far from both switches
+LOGIC_ORDER = ["holddelay", "hold1", "hold2", "hold_", "samp", "track", "gtop",
                "delay", "request", "enable", "disable"]
 logic_n = [name for group in LOGIC_ORDER for name in LOGIC if name.startswith("mn" + group)]
 logic_p = [name for group in LOGIC_ORDER for name in LOGIC if name.startswith("mp" + group)]

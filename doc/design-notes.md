@@ -241,6 +241,22 @@ folders were scratch folders under build/.
   120 um top-plate switch, 12.9 fF of it to VREFP, so it scales with the switch. The attenuation a falls from 0.878
   on the schematic to 0.865 at tt (sampler bench on the extracted cell); the top-plate parasitic budget line stays
   open.
+- **hold rose 3.12 ns after samp at ss_cold (extracted), against 1.68 ns on the schematic (W6).** The path from samp
+  to hold had 17 stages, four of them L = 0.5 um delays (the second input-switch delay and the two after enb, each
+  about 0.3 ns on its drawn wire), and a non-overlap chain of eight small stages between the delay and enb; the
+  gaps were 1666 ps (top plate first), 1291 and 1305 ps at ss_cold, 833, 657 and 922 ps at ff_hot. Fix, with the
+  sampling edge samp, sampb, track, gtop and the first delay on sampb unchanged: requestb is a NAND of that delay and
+  the hold delay, so the second delay and the request inverter go; enb is a NAND of requestb and en's predriver
+  (en still falls before enb rises, and enb falls before en rises); hold takes that NAND's output instead of enb
+  through two L = 0.5 um stages, since the cdac's own rail drivers cover the gate line's discharge; the hold delay
+  loses its fourth stage; the gate line's discharge pair goes from 2 to 3 um and the enb path is sized up. Hold
+  now rises 1150 ps after samp at ss_cold, 756 at tt, 558 at ff_hot; the gaps at ff_hot are 333, 151 and 706 ps.
+  With hold fed from the NAND but the discharge pair at 2 um, the hold gap at ff_hot was 65 ps; fed from enb
+  through an inverter, 181 ps and 1433 ps at ss_cold. A row (hold_delay, at most 1700 ps at ss_cold) now holds
+  samp to the hold port on the drawn cell. The first placement ran the new disablerawb wire beside track (3.4 fF)
+  and put track at 17.7 fF and sampb at 13.0 fF against 15.1 and 11.2 before; with the hold stages placed first
+  they are 12.8 and 12.5 fF. Runs: sampler_timing at tt, ss_cold and ff_hot on the extracted cell; signoff run
+  signoff/sampler.toml (SIGNOFF PASS).
 
 ## Controller bench, reset test and flow
 
