@@ -255,8 +255,12 @@ folders were scratch folders under build/.
   through an inverter, 181 ps and 1433 ps at ss_cold. A row (hold_delay, at most 1700 ps at ss_cold) now holds
   samp to the hold port on the drawn cell. The first placement ran the new disablerawb wire beside track (3.4 fF)
   and put track at 17.7 fF and sampb at 13.0 fF against 15.1 and 11.2 before; with the hold stages placed first
-  they are 12.8 and 12.5 fF. Runs: sampler_timing at tt, ss_cold and ff_hot on the extracted cell; signoff run
-  signoff/sampler.toml (SIGNOFF PASS).
+  they are 12.8 and 12.5 fF. The sampler bench's THD is -83.8, -78.7 and -84.3 dBc at tt, ss_cold and ff_hot
+  (-84.1, -78.7 and -84.2 before), and the crosstalk bench at ss_cold, with the drawn comparator, reads 0.245 LSB
+  against 1.96 (limit 0.25, aim 0.12): the worst is bit 2's decision (-0.245 and -0.227 LSB in the two frames)
+  with at most 0.076 LSB on the top plates, so the preamplifier's memory of the hold edge is what remains. Runs: sampler_timing at tt, ss_cold and
+  ff_hot on the extracted cell; signoff run signoff/sampler.toml (SIGNOFF PASS); the sampler and crosstalk benches
+  of twinsar.toml; the skew bench at ss_cold, 30 samples.
 
 ## Controller bench, reset test and flow
 
