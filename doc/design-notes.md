@@ -260,7 +260,15 @@ folders were scratch folders under build/.
   against 1.96 (limit 0.25, aim 0.12): the worst is bit 2's decision (-0.245 and -0.227 LSB in the two frames)
   with at most 0.076 LSB on the top plates, so the preamplifier's memory of the hold edge is what remains. Runs: sampler_timing at tt, ss_cold and
   ff_hot on the extracted cell; signoff run signoff/sampler.toml (SIGNOFF PASS); the sampler and crosstalk benches
-  of twinsar.toml; the skew bench at ss_cold, 30 samples.
+  of twinsar.toml.
+- **Skew at ss_cold, 30 samples: 3 sigma from -18.6 to +23.4 ps (limit +-20, open), after the hold path's re-timing.**
+  Mean +2.4 ps, sigma 7.0 ps; before it, -18.9 ps. The sampling edge did not move: samp to gtop is 260 ps at ss_cold
+  against 261 before (extracted, nominal), sampb and track carry 12.5 and 12.8 fF of wiring against 11.2 and 15.1,
+  and the devices of samp, track and gtop are unchanged. The extracted sampler has fewer devices, and channel 0's
+  sampler is instantiated before channel 1's clkgate and sampler, so their fixed-seed mismatch draws are new ones:
+  with --seed 2 the same circuit gives -17.7 to +19.5 ps (sigma 6.2, met). The row sits at the edge of its limit
+  for any draw; the clock path's matching needs its own margin. Runs: `signoff sim signoff/twinsar.toml skew
+  --corner ss_cold --samples 30` with seeds 1 and 2.
 
 ## Controller bench, reset test and flow
 
