@@ -198,22 +198,6 @@ for s, side in SIDES:
     via(s * X_PRE, y_head_high, 2, 3)
     via(s * X_VDD, y_vdd_res, 2, 3)
 
-# BANDWIDTH CAPACITORS
-# over the loads; bottom plates (Metal5) joined into one vss plate, top plates out to the pre straps
-Y_MIM = 25.0
-for s, side in SIDES:
-    x_mim = 1.0 if s > 0 else -4.6
-    pcell("cmim", {"model": "cap_cmim", "w": "3.6u", "l": "3.6u"}, x_mim, Y_MIM)  # xc_limp, xc_limn
-    x_plate = x_mim + 0.54 if s < 0 else x_mim + 3.06
-    rect("TopMetal1", s * X_PRE, Y_MIM + 0.75, x_plate, Y_MIM + 2.85)
-    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
-                        "vt1_columns": 2, "vt1_rows": 2}, s * X_PRE, Y_MIM + 1.8)
-    via(s * X_PRE, Y_MIM + 1.8, 3, 5)
-rect("Metal5", -0.4, Y_MIM - 0.6, 0.4, Y_MIM + 4.2)
-hwire("Metal5", -X_VSS - 0.3, X_VSS + 0.3, Y_MIM - 0.3, 0.6)
-for s, _ in SIDES:
-    via(s * X_VSS, Y_MIM - 0.3, 3, 5)
-
 # PRE AND SUPPLY STRAPS
 Y_PRE_GATE = 47.95
 Y_VDD_RAIL = 59.8

@@ -2,6 +2,8 @@
 
 * PREAMPLIFIER
 * 25 uA tail at tt, PTAT from the bias cell; gain 5.3 at every corner, I*R 0.24 V at ss_cold
+* no limiting capacitor: the loads, the latch gates and the wiring alone set the output pole, 0.7 ns at
+* ss_cold, so that the other channel's hold 5 to 7 ns earlier is forgotten by the decision
 xmn_tail tail vbn vss vss sg13_lv_nmos w=28.8u l=0.3u ng=8 as=6.55p ad=5.47p ps=39.6u pd=31.8u ; 6 bias units, 8.5x the branch current at its higher Vds; weak inversion for a low Vdsat
 * input pair drawn as one row D AA BBBB AA D of 3 um fingers, common centroid, drains on inner strips only
 xmn_inp pre_n inp tail vss sg13_lv_nmos w=12u l=0.7u ng=4 as=2.28p ad=2.28p ps=13.5u pd=13.5u ; W*L 8.4 um2 for offset, gm/Id about 25 at ss_cold
@@ -16,8 +18,6 @@ xr_loadp1 vdd loadp1 vss rppd w=1u l=28.3u b=0 ; matched to xr_loadn
 xr_loadp2 loadp1 loadp2 vss rppd w=1u l=28.3u b=0
 xr_loadp3 loadp2 loadp3 vss rppd w=1u l=28.3u b=0
 xr_loadp4 loadp3 pre_p vss rppd w=1u l=28.3u b=0
-xc_limn pre_n vss cap_cmim w=3.6u l=3.6u ; 20 fF, sets the noise bandwidth
-xc_limp pre_p vss cap_cmim w=3.6u l=3.6u ; matched to xc_limn
 
 * STRONGARM LATCH
 * clk low resets the four nodes to VDD; set_p falls first when inp > inn
