@@ -216,6 +216,57 @@ folders were scratch folders under build/.
   order D AA BBBB AA D, so each side is ng=4 with a shorted dummy at each end; each rppd load is four 28.3 um
   segments in series, interleaved B A A B A B B A, whose shorter length makes up for the extra contact heads; the
   clocked tail has two fingers. Totals are unchanged. Run: LVS match in `signoff run signoff/comparator.toml`.
+- **The preamplifier's output pole remembered the other channel's hold (crosstalk 1.96 LSB at ss_cold).** The drawn
+  preamplifier's pole was 1.30 ns at ss_cold, 1.06 at tt and 0.87 at ff_hot (ac from inp to pre_p - pre_n with the
+  latch in reset, extracted cell, scratch deck): 29.6 kohm loads on 20 fF limiting MIMs, 7.8 fF of wiring, the pair's
+  drains and the latch gates. Channel 0's hold kicks channel 1's held top plates by about -20 mV, which recovers over 1 to 2 ns,
+  5 to 7 ns before the decision, and the top plates then carry a slower positive tail (+0.06 to +0.11 LSB at the
+  decision). Channel 0's track start and DAC return fall on the falling edge 8.2 ns before a decision, its DAC
+  moves on the same edges as channel 1's own. How much of each event a pole keeps was read by filtering the top-plate
+  error of one crosstalk run (frame b or c less frame a) through a single pole and splitting it at the event times
+  (scratch script; a single pole reads about 20 % less than the bench, whose preamplifier lags more). At ss_cold
+  with the re-timed sampler (hold 7.1 ns before the bit-2 decision), in LSB at the input:
+
+  | pole at ss_cold | hold | track start and DAC return | DAC moves | bench, bit 2 |
+  |---|---|---|---|---|
+  | 1.30 ns, 20 fF MIMs (as drawn) | -0.25 to -0.28 | +0.05 | -0.01 | -0.27, -0.24 (reltol 1e-4) |
+  | 0.92 ns, 6 fF MIMs | about 0 | +0.03 | +0.01 | run stopped, timestep too small |
+  | 0.70 ns, no MIMs (chosen) | +0.10 to +0.13 | +0.02 to +0.05 | +0.01 | +0.18, +0.20 |
+  | about 0.45 ns, no MIMs, loads x0.75, tail x1.33 | +0.12 to +0.15 | +0.02 to +0.05 | +0.01 | not built |
+
+  A faster pole trades the hold's memory for the top plates' own positive tail, which it passes whole; below about
+  0.7 ns nothing more is gained, and the tail and loads cannot be rescaled because the preamplifier already draws
+  37.5 uA at ff_hot against 40. A pole near 0.9 ns would cancel the two at ss_cold, but that rests on the ratio of two
+  unrelated settling tails, and its run stopped with 'timestep too small' at 538 ns. The limiting MIMs are gone:
+  the pole is 0.70 ns at ss_cold, 0.59 at tt and 0.51 at ff_hot, gain 5.18 to 5.26, I*R unchanged.
+  The crosstalk bench (worst judged decision, LSB; figures are the bench's, which also count a change of the
+  preamplifier's gain):
+
+  | sampler | comparator | tt | ss_cold | ff_hot |
+  |---|---|---|---|---|
+  | schematic | 20 fF MIMs | 0.135 | 0.430 | 0.089 |
+  | schematic | no MIMs | 0.030 | 0.237 | 0.010 (reltol 1e-4; stopped at 538 ns with 1e-3) |
+  | drawn, hold 3.1 ns after samp | 20 fF MIMs | | 1.958 | |
+  | drawn, hold 3.1 ns after samp | no MIMs | | 0.617 | |
+  | drawn, hold 1.14 ns after samp | 20 fF MIMs | | 0.292 (reltol 1e-4; stopped at 722 ns with 1e-3) | |
+  | drawn, hold 1.14 ns after samp | no MIMs | 0.045 | 0.208 | 0.039 |
+
+  What is left at ss_cold is bit 2 at +0.18 to +0.20 (the top plates' tail, read through the pole) and bit 4 at
+  -0.21 to -0.24 in frame b, where channel 0's track start kicks vbn by -5 mV and leaves -1.1 mV at the decision:
+  the tail current, and with it the gain, falls about 2 %, read on an 11.3 LSB residue. The top plates carry -0.01
+  LSB at bit 4, so that part changes the gain, not the decision. The other rows: preamp noise 0.227, 0.201 and
+  0.247 mV at tt, ss_cold and ff_hot (0.147 to 0.189 with the MIMs); comparator delay 0.49, 0.96 and 0.35 ns with
+  no wrong decision; static current 24.3, 14.2 and 37.5 uA. Runs: `signoff sim signoff/twinsar.toml crosstalk
+  --corner C` and a scratch copy of twinsar.toml without the sampler's [[cell]] entry for the schematic sampler;
+  preamp_noise and comparator at three corners; the ac pole deck at three corners; comp_offset at tt, 30 samples:
+  2.18 mV (2.22 before); `signoff run signoff/comparator.toml`: SIGNOFF PASS, comp_delay 0.964 ns, the planted
+  drain-via fault caught by LVS. The bias cell's load is unchanged (the tail and vbn wiring are as drawn).
+- **The crosstalk bench stops with 'timestep too small' on some cells and corners, whatever the pole.** Three
+  runs here stopped, each naming track0, 0.3 to 0.8 ns after a rising clock edge while the comparators regenerate: the 6 fF candidate at ss_cold
+  (538 ns), the schematic sampler with no MIMs at ff_hot (538 ns), and the 20 fF MIMs with the re-timed sampler at
+  ss_cold (722 ns). A scratch copy of the deck with reltol=1e-4 ran the last two through. The stiff event at
+  regeneration (known.md) is not the pole's; the bench as CI runs it (drawn cells, reltol=1e-3) ran at all three
+  corners with the chosen comparator and the re-timed sampler.
 
 ## Drawn sampler
 
