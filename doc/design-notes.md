@@ -230,15 +230,21 @@ folders were scratch folders under build/.
   | pole at ss_cold | hold | track start and DAC return | DAC moves | bench, bit 2 |
   |---|---|---|---|---|
   | 1.30 ns, 20 fF MIMs (as drawn) | -0.25 to -0.28 | +0.05 | -0.01 | -0.27, -0.24 (reltol 1e-4) |
-  | 0.92 ns, 6 fF MIMs | about 0 | +0.03 | +0.01 | run stopped, timestep too small |
+  | 1.04 ns, 10 fF MIMs | -0.05 | +0.03 | +0.01 | -0.04, -0.02 (reltol 1e-4) |
+  | 0.92 ns, 6 fF MIMs | about 0 | +0.03 | +0.01 | +0.03, +0.05 (reltol 1e-4) |
   | 0.70 ns, no MIMs (chosen) | +0.10 to +0.13 | +0.02 to +0.05 | +0.01 | +0.18, +0.20 |
   | about 0.45 ns, no MIMs, loads x0.75, tail x1.33 | +0.12 to +0.15 | +0.02 to +0.05 | +0.01 | not built |
 
   A faster pole trades the hold's memory for the top plates' own positive tail, which it passes whole; below about
   0.7 ns nothing more is gained, and the tail and loads cannot be rescaled because the preamplifier already draws
-  37.5 uA at ff_hot against 40. A pole near 0.9 ns would cancel the two at ss_cold, but that rests on the ratio of two
-  unrelated settling tails, and its run stopped with 'timestep too small' at 538 ns. The limiting MIMs are gone:
-  the pole is 0.70 ns at ss_cold, 0.59 at tt and 0.51 at ff_hot, gain 5.18 to 5.26, I*R unchanged.
+  37.5 uA at ff_hot against 40. A pole near 0.9 ns cancels the two at ss_cold (bit 2 within 0.05 LSB), but that
+  rests on the ratio of two unrelated settling tails, and today's bench also counts bit 4's gain change, which a
+  slower pole keeps longer: its worst judged decision at ss_cold was 0.292 for 1.30 ns, 0.302 for 1.04 ns, 0.287 for
+  0.92 ns and 0.208 for 0.70 ns, each at bit 4 of frame b. The 0.92 ns candidate's run with the bench's own
+  reltol=1e-3 stopped at 538 ns, so in CI its row would not be measured. Chosen: no limiting MIMs, which meets the
+  row at every corner as CI runs it. Once the bench judges the additive part alone, the 6 fF MIMs (bit 2 at +0.03
+  to +0.05 against +0.18 to +0.20) are the better pole, if that bench runs through at every corner. The limiting
+  MIMs are gone: the pole is 0.70 ns at ss_cold, 0.59 at tt and 0.51 at ff_hot, gain 5.18 to 5.26, I*R unchanged.
   The crosstalk bench (worst judged decision, LSB; figures are the bench's, which also count a change of the
   preamplifier's gain):
 
