@@ -224,13 +224,13 @@ folders were scratch folders under build/.
   decision). Channel 0's track start and DAC return fall on the falling edge 8.2 ns before a decision, its DAC
   moves on the same edges as channel 1's own. How much of each event a pole keeps was read by filtering the top-plate
   error of one crosstalk run (frame b or c less frame a) through a single pole and splitting it at the event times
-  (scratch script; a single pole reads about 20 % less than the bench, whose preamplifier lags more). At ss_cold
+  (scratch script; a single pole reads 20 to 45 % less than the bench, whose preamplifier lags more). At ss_cold
   with the re-timed sampler (hold 7.1 ns before the bit-2 decision), in LSB at the input:
 
   | pole at ss_cold | hold | track start and DAC return | DAC moves | bench, bit 2 |
   |---|---|---|---|---|
   | 1.30 ns, 20 fF MIMs (as drawn) | -0.25 to -0.28 | +0.05 | -0.01 | -0.27, -0.24 (reltol 1e-4) |
-  | 1.04 ns, 10 fF MIMs | -0.05 | +0.03 | +0.01 | -0.04, -0.02 (reltol 1e-4) |
+  | 1.04 ns, 10 fF MIMs | about -0.05 | +0.03 | +0.01 | -0.04, -0.02 (reltol 1e-4) |
   | 0.92 ns, 6 fF MIMs | about 0 | +0.03 | +0.01 | +0.03, +0.05 (reltol 1e-4) |
   | 0.70 ns, no MIMs (chosen) | +0.10 to +0.13 | +0.02 to +0.05 | +0.01 | +0.18, +0.20 |
   | about 0.45 ns, no MIMs, loads x0.75, tail x1.33 | +0.12 to +0.15 | +0.02 to +0.05 | +0.01 | not built |
