@@ -15,9 +15,9 @@ vinp vinp_src cm_src sin(0 {a_side} {f_in} 200n)
 vinn vinn_src cm_src sin(0 {-a_side} {f_in} 200n)
 
 * PROBES
-* the reference pins, both channels' top-plate switch gates, hold, top plates and comparator clocks, and the
+* the CLK pin, the reference pins, both channels' top-plate switch gates, hold, top plates and comparator clocks, and the
 * shared bias line
-.save v(vinp) v(vinn) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
+.save v(vinp) v(vinn) v(clk) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel1.topp) v(xcore.xchannel1.topn)
 + v(xcore.xchannel0.hold) v(xcore.xchannel1.hold) v(xcore.xchannel0.cclk) v(xcore.xchannel1.cclk)
@@ -44,7 +44,7 @@ let gtop0 = v(xcore.xchannel0.xsampler.gtop)
 let gtop1 = v(xcore.xchannel1.xsampler.gtop)
 let i_vrefp = -i(vvrefp)
 let i_vrefn = -i(vvrefn)
-wrdata words.txt vinp vinn samp0 samp1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+wrdata words.txt vinp vinn clk samp0 samp1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
 + gtop0 gtop1 topp0 topn0 topp1 topn1 hold0 hold1 cclk0 cclk1 vbn vrefp vrefn i_vrefp i_vrefn
 .endc
 .end

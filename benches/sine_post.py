@@ -13,26 +13,20 @@ from top_post import quiet_fit  # noqa: E402
 from twinsar.fit import FitError  # noqa: E402
 from twinsar.metrics import RecordError, analyse  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
-from twinsar.words import LSB, crossings, decode, ideal_code, read_table  # noqa: E402
+from twinsar.words import LSB, at_instants, decode, ideal_code, read_table  # noqa: E402
 
 WORDS = 32
 CYCLES = 15
 PERIOD = 1 / 60e6
-GATES = ["gtop0", "gtop1"]
+GATES = ["clk", "gtop0", "gtop1", "topp0", "topn0", "topp1", "topn1"]
 
 
-def sampled_inputs(table, words, vdd):
-    """Differential input at each word's sampling instant: its channel's top-plate switch gate crossing mid-supply
-    after samp falls, where the sampled charge is fixed."""
-    time, values = table["time"], []
-    for word in words:
-        rises = crossings(time, table[f"gtop{word.channel}"], vdd / 2, rising=True)
-        after = rises[(rises > word.sampled_at) & (rises < word.sampled_at + 2e-9)]
-        if after.size != 1:
-            raise RecordError(f"{after.size} top-plate gate edges within 2 ns of the sampling edge at "
-                              f"{word.sampled_at * 1e9:.2f} ns")
-        values.append(float(np.interp(after[0], time, table["vinp"] - table["vinn"])))
-    return np.array(values)
+def sampled_inputs(table, words, period):
+    """Differential input at each word's sampling instant, measured in this run as the top bench measures it:
+    each channel's delay before its top-plate gate edge at which the input pins line up with the charge held on
+    the top plates. Returns the inputs and each channel's Instant."""
+    read, instants = at_instants(table, words, period)
+    return np.array([word.vin for word in read]), instants
 
 
 def sinad(codes):
@@ -58,14 +52,17 @@ def model_codes(inputs, channels):
 def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), GATES)
-    words = decode(table, vdd, PERIOD)
+    words = decode(table, vdd, PERIOD, instant="gate")
     if len(words) != WORDS:
         raise RecordError(f"{len(words)} words, {WORDS} expected")
     channels = [word.channel for word in words]
     if channels != [number % 2 for number in range(WORDS)]:
         raise RecordError("the words do not alternate from channel 0")
 
-    inputs = sampled_inputs(table, words, vdd)
+    inputs, instants = sampled_inputs(table, words, PERIOD)
+    for channel, instant in enumerate(instants):
+        print(f"instant_before_gate_{channel}_ps = {instant.delay * 1e12:.1f}")
+        print(f"held_residual_{channel}_lsb = {instant.residual / LSB:.3f}")
     circuit = np.array([word.code for word in words])
     ideal = np.array([ideal_code(value) for value in inputs])
     model = model_codes(inputs, channels)

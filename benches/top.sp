@@ -9,12 +9,11 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 .param t_end = {t_pd + 163*tclk}
 
 * SAMPLING INSTANT
-* The sampled charge is fixed at the top-plate switch gate edge (gtop rising through VDD/2), on the bottom plates,
-* which lag the input pins by the input switches' time constant; the sampling instant is that lag before the
-* gate edge. The aperture, from the CLK pin's falling edge to that instant, is CLK to samp at the clock gate
-* (291, 426 and 214 ps at tt, ss_cold and ff_hot, nominal devices, in the skew bench with samp saved) plus the
-* fit's delay from samp to the sampling instant (-37, -31 and -45 ps); the corner's supply tells the corners
-* apart. The post reads each word's input at its own instant and prints how far it lies from its level.
+* The input is delayed by the aperture, from the CLK pin's falling edge to the sampling instant, so that each
+* level passes through its value there. The post measures each channel's instant in the run itself: the delay
+* before the top-plate gate edge at which the input pins line up with the charge held on the top plates before
+* the first decision; it prints the apertures and each level's margin at them. Values: CLK to samp at the clock
+* gate (skew bench) plus the fit's sample delay; the corner's supply tells the corners apart.
 .param aperture = {vdd < 1.14 ? 396e-12 : (vdd > 1.26 ? 169e-12 : 254e-12)}
 .include benches/levels.inc
 .include benches/top_input.inc
@@ -29,7 +28,6 @@ einn vinn_src cm_src vdiff 0 -0.5
 
 .save v(vinp) v(vinn) v(clk) v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(dvalid) v(dch)
 + v(xcore.xchannel0.xsampler.gtop) v(xcore.xchannel1.xsampler.gtop)
-+ v(xcore.xchannel0.bplp7) v(xcore.xchannel0.bpln7) v(xcore.xchannel1.bplp7) v(xcore.xchannel1.bpln7)
 + v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel1.topp) v(xcore.xchannel1.topn)
 + v(vdd) v(vrefp) v(vrefn) i(vsupply) i(vvrefp) i(vvrefn)
@@ -44,8 +42,6 @@ let samp0 = v(xcore.xchannel0.samp)
 let samp1 = v(xcore.xchannel1.samp)
 let gtop0 = v(xcore.xchannel0.xsampler.gtop)
 let gtop1 = v(xcore.xchannel1.xsampler.gtop)
-let bottom0 = v(xcore.xchannel0.bplp7) - v(xcore.xchannel0.bpln7)
-let bottom1 = v(xcore.xchannel1.bplp7) - v(xcore.xchannel1.bpln7)
 let topp0 = v(xcore.xchannel0.topp)
 let topn0 = v(xcore.xchannel0.topn)
 let topp1 = v(xcore.xchannel1.topp)
@@ -55,6 +51,6 @@ let topn1 = v(xcore.xchannel1.topn)
 let p_vdd = -v(vdd)*i(vsupply)
 let p_vrefp = -v(vrefp)*i(vvrefp)
 let p_vrefn = -v(vrefn)*i(vvrefn)
-wrdata words.txt vinp vinn clk samp0 samp1 gtop0 gtop1 bottom0 bottom1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 topp0 topn0 topp1 topn1 p_vdd p_vrefp p_vrefn
+wrdata words.txt vinp vinn clk samp0 samp1 gtop0 gtop1 dvalid dch dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 topp0 topn0 topp1 topn1 p_vdd p_vrefp p_vrefn
 .endc
 .end

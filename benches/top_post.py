@@ -9,16 +9,16 @@ sys.path.insert(0, os.getcwd())
 import numpy as np  # noqa: E402
 
 from twinsar.fit import FitError, fit, params_text  # noqa: E402
-from twinsar.levels import LEVELS, LSB  # noqa: E402
+from twinsar.levels import INSTANT_ERROR, LEVELS, LSB, margin  # noqa: E402
 from twinsar.metrics import RecordError  # noqa: E402
 from twinsar.model_bench import ModelError, build, run_model  # noqa: E402
-from twinsar.words import (decode, ideal_code, local_slope, read_table, staircase_error,  # noqa: E402
-                           shifted, top_plate_range, track_lags, wake_error, window_average)
+from twinsar.words import (at_instants, decode, ideal_code, local_slope, read_table,  # noqa: E402
+                           staircase_error, top_plate_range, wake_error, window_average)
 
 WORDS = 16
 PERIOD = 1 / 60e6
 TOP_PLATES = ["topp0", "topn0", "topp1", "topn1"]
-GATES = ["clk", "gtop0", "gtop1", "bottom0", "bottom1"]
+GATES = ["clk", "gtop0", "gtop1"]
 POWERS = ["p_vdd", "p_vrefp", "p_vrefn"]
 
 
@@ -27,29 +27,40 @@ def main():
     table = read_table(os.path.join(os.environ["SIGNOFF_DIR"], "words.txt"), TOP_PLATES + POWERS + GATES)
 
     # WORDS
-    # Each word's input is read at its sampling instant: its channel's top-plate switch gate edge less the
-    # channel's tracking lag, where the moving input passes through its level.
+    # Each word's input is read at its channel's sampling instant, measured in this run: the delay before the
+    # top-plate gate edge at which the input pins line up with the charge held on the top plates.
     gates = decode(table, vdd, PERIOD, instant="gate")
-    lags = track_lags(table, gates)
-    words = shifted(table, gates, lags)
+    print(f"words = {len(gates)}")
+    if len(gates) != WORDS:
+        raise RecordError(f"{len(gates)} words, {WORDS} expected")
+    words, instants = at_instants(table, gates, PERIOD)
     for number, word in enumerate(words):
         print(f"word {number:2d}: channel {word.channel} code {word.code:3d} ideal {ideal_code(word.vin):3d} "
               f"vin {word.vin * 1e3:8.3f} mV slope {word.slope * 1e-6:+6.2f} V/us sampled "
               f"{word.sampled_at * 1e9:8.3f} ns, {(word.sampled_at - word.clock_edge) * 1e12:5.0f} ps after CLK")
-    if len(words) != WORDS:
-        raise RecordError(f"{len(words)} words, {WORDS} expected")
-    # the levels' distances from their decision thresholds hold at the sampling instants
-    shifts = [abs(word.vin / LSB - level) for word, (level, _) in zip(words, LEVELS)]
-    print(f"level_shift_lsb = {max(shifts):.3f}")
-    print(f"max_slope_v_per_us = {max(abs(word.slope) for word in words) * 1e-6:.2f}")
-    for channel in (0, 1):
+    for channel, instant in enumerate(instants):
         apertures = [word.sampled_at - word.clock_edge for word in words if word.channel == channel]
         print(f"aperture_{channel}_ps = {np.mean(apertures) * 1e12:.1f}")
-        print(f"track_lag_{channel}_ps = {lags[channel] * 1e12:.1f}")
+        print(f"aperture_{channel}_spread_ps = {np.ptp(apertures) * 1e12:.1f}")
+        print(f"instant_before_gate_{channel}_ps = {instant.delay * 1e12:.1f}")
+        print(f"array_gain_{channel} = {abs(instant.gain):.4f}")
+        print(f"held_residual_{channel}_lsb = {instant.residual / LSB:.3f}")
+    # each level's distance from its decision's threshold at the measured instant, and what is left of it
+    # after an instant error of INSTANT_ERROR at the word's slope
+    shifts, margins, spares = [], [], []
+    for number, (word, (level, bit, _)) in enumerate(zip(words, LEVELS)):
+        shifts.append(abs(word.vin / LSB - level))
+        margins.append(margin(word.vin / LSB, level, bit))
+        spares.append(margins[-1] - abs(word.slope) * INSTANT_ERROR / LSB)
+        print(f"word {number:2d}: level {level:+8.2f} LSB, bit {bit} margin {margins[-1]:+.3f} LSB, "
+              f"{spares[-1]:+.3f} after {INSTANT_ERROR * 1e12:.0f} ps")
+    print(f"level_shift_lsb = {max(shifts):.3f}")
+    print(f"level_margin_lsb = {min(margins):.3f}")
+    print(f"level_margin_after_instant_lsb = {min(spares):.3f}")
+    print(f"max_slope_v_per_us = {max(abs(word.slope) for word in words) * 1e-6:.2f}")
     channels = [word.channel for word in words]
     if channels != [number % 2 for number in range(WORDS)]:
         raise RecordError(f"channels {channels} do not alternate from channel 0")
-    print(f"words = {len(words)}")
     print(f"code_error_lsb = {staircase_error(words)}")
     print(f"samp_glitches = {sum(word.samp_glitch for word in words)}")
 

@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from twinsar.levels import (BEFORE, HALF, INPUT_RISE, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
-                            include_text, input_text, ideal_sar, input_points, piece, sampling_edge, slope)
+                            include_text, input_text, ideal_sar, input_points, margin, piece, required_margin, residue,
+                            sampling_edge, slope)
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNELS = (0, 1)
@@ -13,7 +14,7 @@ BIT5_DECISION = 3  # bits 8, 7, 6, then bit 5 on rising edge 6 of the frame
 
 
 def conversions(channel):
-    return [(number, ideal_sar(x)) for number, (x, _) in enumerate(LEVELS) if number % 2 == channel]
+    return [(number, ideal_sar(x)) for number, (x, _, _) in enumerate(LEVELS) if number % 2 == channel]
 
 
 # IDEAL SAR
@@ -40,8 +41,9 @@ def test_ideal_sar_bit_order_and_sign():
 
 def test_sixteen_levels_alternate_and_stay_in_range():
     assert len(LEVELS) == 16
-    assert all(-HALF < x < HALF for x, _ in LEVELS)
-    assert all(reason for _, reason in LEVELS)
+    assert all(-HALF < x < HALF for x, _, _ in LEVELS)
+    assert all(reason for _, _, reason in LEVELS)
+    assert all(0 <= bit < 9 for _, bit, _ in LEVELS)
 
 
 @pytest.mark.parametrize("channel", CHANNELS)
@@ -62,7 +64,7 @@ def test_every_decision_has_a_small_residue(channel):
 
 @pytest.mark.parametrize("transition", [128, 256, 384])
 def test_levels_near_the_major_transitions(transition):
-    assert any(abs(x + HALF - transition) < 0.25 for x, _ in LEVELS)
+    assert any(abs(x + HALF - transition) < 1 for x, _, _ in LEVELS)
 
 
 @pytest.mark.parametrize("channel", CHANNELS)
@@ -76,10 +78,41 @@ def test_victim_of_the_other_frame_edge_has_a_small_residue(channel):
 
 
 @pytest.mark.parametrize("channel", CHANNELS)
-def test_first_level_recurs_later_at_a_code_centre(channel):
+def test_first_level_recurs_later(channel):
     first = LEVELS[channel][0]
-    assert any(x == first for x, _ in LEVELS[channel + 2::2])
-    assert min(abs(residue) for residue in ideal_sar(first).residues) == pytest.approx(0.5)
+    assert any(x == first for x, _, _ in LEVELS[channel + 2::2])
+
+
+def test_every_level_keeps_its_margin_at_its_slope():
+    for number, (x, bit, _) in enumerate(LEVELS):
+        assert abs(residue(x, bit)) >= required_margin(slope(number)) - 1e-9, f"level {number}"
+        assert abs(residue(x, bit)) < 1, f"level {number}: its decision is no longer near balance"
+
+
+def test_required_margin_grows_with_slope():
+    assert required_margin(0.0) == pytest.approx(0.5)
+    assert required_margin(10e6) == pytest.approx(0.5 + 10e6 * 50e-12 / LSB)
+    assert required_margin(-10e6) == required_margin(10e6)
+
+
+@pytest.mark.parametrize("level, bit, expected", [(175.25, 4, 0.75), (-175.25, 4, 0.75), (0.9, 8, 0.9),
+                                                  (-0.9, 8, 0.9), (-127.2, 7, 0.8)])
+def test_margin_is_measured_on_the_level_side(level, bit, expected):
+    assert margin(level, level, bit) == pytest.approx(expected)
+    # an input moved towards the threshold loses margin, away from it gains, for either side
+    towards = -0.3 if residue(level, bit) > 0 else 0.3
+    assert margin(level + towards, level, bit) == pytest.approx(expected - 0.3)
+    assert margin(level - towards, level, bit) == pytest.approx(expected + 0.3)
+
+
+def test_an_input_across_the_threshold_has_a_negative_margin():
+    assert margin(-0.1, 0.9, 8) == pytest.approx(-0.1)
+    assert margin(0.1, -0.9, 8) == pytest.approx(-0.1)
+
+
+def test_generated_includes_say_so():
+    assert "Generated" in include_text().splitlines()[0]
+    assert "Generated" in input_text().splitlines()[0]
 
 
 def test_bench_include_matches_the_table():
@@ -90,7 +123,7 @@ def test_bench_include_matches_the_table():
 # MOVING INPUT
 
 def test_each_piece_passes_through_its_level_with_its_slope():
-    for number, (x, _) in enumerate(LEVELS):
+    for number, (x, _, _) in enumerate(LEVELS):
         assert piece(number, 0.0) == pytest.approx(x * LSB, abs=1e-12)
         step = 1e-12
         assert (piece(number, step) - piece(number, -step)) / (2 * step) == pytest.approx(slope(number), rel=1e-6)

@@ -2,8 +2,9 @@ import numpy as np
 import pytest
 
 from twinsar.metrics import RecordError
-from twinsar.words import (COLUMNS, LSB, Word, code_centre, decode, ideal_code, read_table, shifted, staircase_error,
-                           disturbance, top_plate_range, track_lags, wake_error, window_average)
+from twinsar.words import (COLUMNS, LSB, Word, at_instants, code_centre, decode, held_differentials, ideal_code,
+                           read_table, sampling_delays, staircase_error, disturbance, top_plate_range, wake_error,
+                           window_average)
 
 VDD = 1.2
 PERIOD = 1 / 60e6
@@ -235,24 +236,84 @@ def test_gate_edge_needs_its_columns():
         decode(waveforms([10], [0]), VDD, PERIOD, instant="gate")
 
 
-def test_tracking_lag_from_the_bottom_plates_and_the_words_read_that_much_earlier():
-    # pins move at a different slope for each word; the bottom plates follow 200 ps late with a 0.3 mV offset
-    time = np.arange(0, 1e-6, 0.05e-9)
-    lag, offset = 200e-12, 0.3e-3
-    words, pins, bottom = [], np.zeros_like(time), {0: np.zeros_like(time), 1: np.zeros_like(time)}
-    for number in range(8):
-        centre, channel, slope = (number + 0.5) * 100e-9, number % 2, (3 + number) * 1e6 * (-1) ** number
-        window = (time >= centre - 50e-9) & (time < centre + 50e-9)
-        pins[window] = 0.1 + slope * (time[window] - centre)
-        bottom[channel][window] = 0.1 + slope * (time[window] - lag - centre) - offset * (-1) ** number
-        words.append(Word(0.0, channel, 0, centre, 0.1, False, slope, centre - 0.4e-9))
-    table = {"time": time, "vinp": 0.6 + pins / 2, "vinn": 0.6 - pins / 2, "bottom0": bottom[0], "bottom1": bottom[1]}
-    lags = track_lags(table, words)
-    assert lags == pytest.approx([lag, lag], abs=2e-12)
-    for word, moved in zip(words, shifted(table, words, lags)):
-        assert moved.sampled_at == pytest.approx(word.sampled_at - lag, abs=2e-12)
-        assert moved.vin == pytest.approx(0.1 - word.slope * lag, abs=1e-6)
+def held_run(delays, gain=-0.8, offset=2e-3, count=16):
+    """Words alternating between channels on pieces of input of unlike slopes, both signs; each channel's top
+    plates hold gain x the input at its gate edge less its delay, plus an offset, from the gate edge on."""
+    time = np.arange(0, (count + 1) * 100e-9, 5e-12)
+    pins = np.zeros_like(time)
+    tops = {name: np.zeros_like(time) for name in ("topp0", "topn0", "topp1", "topn1")}
+    words = []
+    for number in range(count):
+        channel = number % 2
+        gate = (number + 0.5) * 100e-9
+        level = 0.35 * np.sin(1.3 * number)
+        slope = (2 + (5 * number) % 9) * 1e6 * (-1) ** (number // 2)
+        window = (time >= gate - 30e-9) & (time < gate + 30e-9)
+        pins[window] = level + slope * (time[window] - gate)
+        held = offset + gain * (level - slope * delays[channel])
+        after = (time >= gate) & (time < gate + 30e-9)
+        tops[f"topp{channel}"][after] = 0.5 + held / 2
+        tops[f"topn{channel}"][after] = 0.5 - held / 2
+        words.append(Word(gate + 9 * PERIOD, channel, 0, gate, level, False, slope, gate - 0.3e-9))
+    return {"time": time, "vinp": 0.6 + pins / 2, "vinn": 0.6 - pins / 2, **tops}, words
+
+
+@pytest.mark.parametrize("delays", [(150e-12, 320e-12), (320e-12, 150e-12)])
+def test_sampling_instants_measured_from_the_held_charge_in_either_order(delays):
+    table, words = held_run(delays)
+    instants = sampling_delays(table, words, PERIOD)
+    assert [instant.delay for instant in instants] == pytest.approx(list(delays), abs=2e-12)
+    assert [instant.gain for instant in instants] == pytest.approx([-0.8, -0.8], rel=1e-3)
+    assert [instant.offset for instant in instants] == pytest.approx([2e-3, 2e-3], abs=1e-5)
+    assert all(instant.residual < 0.01 * LSB for instant in instants)
+    read, _ = at_instants(table, words, PERIOD)
+    for word, moved in zip(words, read):
+        assert moved.sampled_at == pytest.approx(word.sampled_at - delays[word.channel], abs=2e-12)
+        assert moved.vin == pytest.approx(word.vin - word.slope * delays[word.channel], abs=0.02 * LSB)
         assert moved.slope == pytest.approx(word.slope, rel=1e-3)
-    del table["bottom1"]
-    with pytest.raises(RecordError, match="no column bottom1"):
-        track_lags(table, words)
+
+
+def test_an_instant_after_the_gate_edge_is_found_too():
+    table, words = held_run((-100e-12, 50e-12))
+    assert [instant.delay for instant in sampling_delays(table, words, PERIOD)] == pytest.approx(
+        [-100e-12, 50e-12], abs=2e-12)
+
+
+def test_held_charge_read_before_the_first_decision():
+    table, words = held_run((0.0, 0.0))
+    values = held_differentials(table, words, PERIOD)
+    assert values[0] == pytest.approx(2e-3 - 0.8 * words[0].vin, abs=1e-9)
+    # a step on the top plates after CLK rising edge 3 is not read
+    late = table["time"] > words[0].clock_edge + PERIOD / 2
+    table["topp0"][late] += 0.1
+    assert held_differentials(table, words, PERIOD)[0] == pytest.approx(values[0], abs=1e-9)
+
+
+@pytest.mark.parametrize("delays", [(1.6e-9, 0.2e-9), (0.2e-9, -0.6e-9)])
+def test_an_instant_outside_the_search_fails(delays):
+    table, words = held_run(delays)
+    with pytest.raises(RecordError, match="edge of the search"):
+        sampling_delays(table, words, PERIOD)
+
+
+def test_held_charge_unlike_an_array_fails():
+    table, words = held_run((0.2e-9, 0.2e-9), gain=-0.2)
+    with pytest.raises(RecordError, match="array gain"):
+        sampling_delays(table, words, PERIOD)
+
+
+def test_too_few_words_or_a_missing_top_plate_fails():
+    table, words = held_run((0.2e-9, 0.2e-9), count=6)
+    with pytest.raises(RecordError, match="at least 4"):
+        sampling_delays(table, words, PERIOD)
+    table, words = held_run((0.2e-9, 0.2e-9))
+    del table["topn1"]
+    with pytest.raises(RecordError, match="no column topn1"):
+        sampling_delays(table, words, PERIOD)
+
+
+def test_words_without_a_gate_edge_fail():
+    table, words = held_run((0.2e-9, 0.2e-9))
+    words[3] = Word(words[3].time, 1, 0, words[3].sampled_at, 0.0, False, 1e6, 0.0)
+    with pytest.raises(RecordError, match="no gate edge"):
+        held_differentials(table, words, PERIOD)

@@ -112,31 +112,90 @@ def decode(table, vdd, period, instant="samp"):
     return words
 
 
-def track_lags(table, words):
-    """Each channel's tracking lag (s): the delay of its bottom plates (column bottom0 or bottom1, bit 7's
-    differential) behind the input pins, read at the words' gate edges.
+# SAMPLING INSTANT
+# The held top plates carry the charge that the sampler fixed: read before the first decision, each is the input
+# at the sampling instant times the array's gain, plus an offset. Each channel's instant is the delay before its
+# top-plate gate edge at which the input pins, read at every word of the channel, line up best with the held
+# charge; it holds the input switches' lag and the top-plate switch's turn-off before the gate's mid-swing.
+HELD_BEFORE = 100e-12            # held top plates read before the CLK pin's rising edge 3
+DELAY_SEARCH = (-0.5e-9, 1.5e-9)  # delays tried, before the gate edge
+DELAY_STEP = 1e-12
 
-    At a gate edge the bottom plates hold the input as it stood one lag earlier, so pins less bottom plates is
-    an offset plus slope times lag; a straight line through the channel's words gives both, and the lag alone
-    is kept."""
+
+def held_differentials(table, words, period):
+    """Each word's top-plate differential just before its first decision (CLK rising edge 3, half a period after
+    its sampling edge). The words come from decode(..., instant="gate")."""
+    time = table["time"]
+    values = []
+    for word in words:
+        for name in (f"topp{word.channel}", f"topn{word.channel}"):
+            if name not in table:
+                raise RecordError(f"no column {name} for the held charge")
+        if not 0 < word.sampled_at - word.clock_edge < period / 4:
+            raise RecordError(f"the word at {word.time * 1e9:.2f} ns has no gate edge after its CLK edge")
+        when = word.clock_edge + period / 2 - HELD_BEFORE
+        if not time[0] <= when <= time[-1]:
+            raise RecordError(f"the held charge at {when * 1e9:.2f} ns lies outside the record")
+        values.append(float(np.interp(when, time, table[f"topp{word.channel}"] - table[f"topn{word.channel}"])))
+    return np.array(values)
+
+
+@dataclass
+class Instant:
+    delay: float      # sampling instant before the top-plate gate edge, s
+    gain: float       # held top-plate differential over the input
+    offset: float     # held differential at zero input, V
+    residual: float   # rms of the held charge off the line, referred to the input, V
+
+
+def sampling_delays(table, words, period):
+    """Each channel's measured sampling instant, as an Instant, from its words' held charge against the input
+    pins at the gate edge less a delay: the delay whose straight line leaves the least residual."""
     time = table["time"]
     differential = table["vinp"] - table["vinn"]
-    lags = []
+    held = held_differentials(table, words, period)
+    delays = np.arange(DELAY_SEARCH[0], DELAY_SEARCH[1] + DELAY_STEP / 2, DELAY_STEP)
+    found = []
     for channel in (0, 1):
-        if f"bottom{channel}" not in table:
-            raise RecordError(f"no column bottom{channel} for the tracking lag")
-        own = [word for word in words if word.channel == channel]
-        slopes = np.array([word.slope for word in own])
-        if len(own) < 3 or np.ptp(slopes) < 1e6:
-            raise RecordError(f"channel {channel}: too few words or slopes to read its tracking lag")
-        gaps = np.array([np.interp(word.sampled_at, time, differential - table[f"bottom{channel}"]) for word in own])
-        lag, _ = np.polyfit(slopes, gaps, 1)
-        lags.append(float(lag))
-    return lags
+        own = [index for index, word in enumerate(words) if word.channel == channel]
+        if len(own) < 4:
+            raise RecordError(f"channel {channel}: {len(own)} words, at least 4 needed for its sampling instant")
+        gates = np.array([words[index].sampled_at for index in own])
+        slopes = np.array([words[index].slope for index in own])
+        if np.ptp(slopes) < 1e6:
+            raise RecordError(f"channel {channel}: slopes too alike to place its sampling instant")
+        values = held[own]
+        inputs = np.interp(gates[None, :] - delays[:, None], time, differential)
+        design = inputs - inputs.mean(axis=1, keepdims=True)
+        centred = values - values.mean()
+        gains = (design @ centred) / np.sum(design**2, axis=1)
+        residuals = np.sum((centred[None, :] - gains[:, None] * design) ** 2, axis=1)
+        best = int(np.argmin(residuals))
+        if best in (0, len(delays) - 1):
+            raise RecordError(f"channel {channel}: the best delay lies at the edge of the search")
+        # parabola through the best step and its neighbours
+        left, middle, right = residuals[best - 1:best + 2]
+        curve = left - 2 * middle + right
+        shift = 0.5 * (left - right) / curve if curve > 0 else 0.0
+        delay = float(delays[best] + shift * DELAY_STEP)
+        gain = float(gains[best])
+        if not 0.5 < abs(gain) < 1.0:
+            raise RecordError(f"channel {channel}: array gain {gain:.3f} is outside 0.5 to 1 in magnitude")
+        offset = float(values.mean() - gain * inputs[best].mean())
+        residual = float(np.sqrt(residuals[best] / len(own)) / abs(gain))
+        found.append(Instant(delay, gain, offset, residual))
+    return found
+
+
+def at_instants(table, words, period):
+    """The words read at their channels' measured sampling instants, and the Instants."""
+    instants = sampling_delays(table, words, period)
+    return shifted(table, words, [instant.delay for instant in instants]), instants
 
 
 def shifted(table, words, lags):
-    """The words with their input and slope read each channel's lag before their sampling instant."""
+    """The words with their input and slope read each channel's lag (or measured delay) before their
+    sampling instant."""
     time = table["time"]
     differential = table["vinp"] - table["vinn"]
     moved = []
