@@ -1,8 +1,9 @@
-twinsar crosstalk: channel 1 decides while channel 0 tracks, samples, holds and moves its DAC
+twinsar crosstalk: each channel decides while the other tracks, samples, holds and moves its DAC
 
 * The controller's outputs come from pwl sources through 1 kohm (benches/crosstalk.inc, made by
-* twinsar/crosstalk.py), so that channel 1's three frames differ only in what channel 0 does. Its post reads
-* channel 1's top plates and preamplifier at every decision against its frame without channel 0.
+* twinsar/crosstalk.py), so that each victim frame differs from its reference frame only in what the other
+* channel does. Its post reads both channels' top plates and preamplifiers at every decision against their
+* frames without the other channel.
 .include spice/twinsar_core.spice
 .param tclk = {1/60e6}
 .include benches/crosstalk.inc
@@ -37,24 +38,30 @@ ccmp0 cmp0 0 5f
 ccmp1 cmp1 0 5f
 
 .options method=gear reltol=1e-3
-.save v(xcore.xchannel1.topp) v(xcore.xchannel1.topn) v(xcore.xchannel1.cclk) v(xcore.xchannel0.hold)
+.save v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel0.cclk)
++ v(xcore.xchannel1.topp) v(xcore.xchannel1.topn) v(xcore.xchannel1.cclk)
++ v(xcore.xchannel0.xcomparator.pre_p) v(xcore.xchannel0.xcomparator.pre_n)
 + v(xcore.xchannel1.xcomparator.pre_p) v(xcore.xchannel1.xcomparator.pre_n)
-+ v(xcore.xchannel0.samp) v(xcore.xchannel1.samp) v(vrefp) v(vrefn) v(xcore.vbn)
++ v(xcore.xchannel0.hold) v(xcore.xchannel1.hold) v(vrefp) v(vrefn) v(xcore.vbn)
 .tran 100p {t_end} 0 1n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
+let topp0 = v(xcore.xchannel0.topp)
+let topn0 = v(xcore.xchannel0.topn)
+let cclk0 = v(xcore.xchannel0.cclk)
+let prep0 = v(xcore.xchannel0.xcomparator.pre_p)
+let pren0 = v(xcore.xchannel0.xcomparator.pre_n)
 let topp1 = v(xcore.xchannel1.topp)
 let topn1 = v(xcore.xchannel1.topn)
 let cclk1 = v(xcore.xchannel1.cclk)
 let prep1 = v(xcore.xchannel1.xcomparator.pre_p)
 let pren1 = v(xcore.xchannel1.xcomparator.pre_n)
 let hold0 = v(xcore.xchannel0.hold)
-let samp0 = v(xcore.xchannel0.samp)
-let samp1 = v(xcore.xchannel1.samp)
+let hold1 = v(xcore.xchannel1.hold)
 let vbn = v(xcore.vbn)
-wrdata crosstalk.txt topp1 topn1 prep1 pren1 cclk1 hold0 samp0 samp1 vrefp vrefn vbn
+wrdata crosstalk.txt topp0 topn0 prep0 pren0 cclk0 topp1 topn1 prep1 pren1 cclk1 hold0 hold1 vrefp vrefn vbn
 .endc
 .end

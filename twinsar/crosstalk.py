@@ -1,13 +1,20 @@
-"""Stimulus and figures of the crosstalk bench: channel 1 converts while channel 0 tracks, samples, holds and
+"""Stimulus and figures of the crosstalk bench: each channel converts while the other tracks, samples, holds and
 moves its DAC at their real times.
 
-Rising edges are counted from channel 1's reference frame (edge 0). Both channels track once together on
-edges -4 to -2, so that every later track finds its top plates at VREFP, as in steady conversion. Channel 1
-then converts the same input three times: frame a (edges 0 to 12) with channel 0 holding still, frames b and c
-(edges 12 and 24) with channel 0 converting a full-scale input of each sign on edges 18 and 30, six cycles
-behind, as the controller runs them. The DAC controls follow an ideal SAR of each sampled input rather than the
-comparators, so the three frames of channel 1 are alike but for channel 0, and the difference of channel 1's
-held top plates at each decision of frames b and c from the same decision of frame a is what channel 0 did to it.
+Rising edges are counted from the first reference frame (edge 0). Both channels track once together on edges -4
+to -2, so that every later track finds its top plates at VREFP, as in steady conversion. Each channel then
+converts each of its two victim inputs once alone (reference frames, back to back, so that no event of the other
+channel falls in a judged decision), and once while the other channel converts six cycles away on either side,
+as the controller runs them (victim frames). Channel 0's victims are +228.5 and +255.5 LSB, channel 1's -228.5 and
+-255.5 LSB, so that each sees the other channel's full-scale input of the opposite sign, as a sine near fs/2 does,
+and the aggressors' inputs take both signs. The DAC controls follow an ideal SAR of each sampled input rather than
+the comparators, so a victim frame differs from its reference frame only by the other channel.
+
+At a decision the preamplifier reads G (r + a + d r), with r the residue, a the additive disturbance and d the
+other channel's change of the preamplifier's gain; the two victim inputs of a channel share every bit above bit 4,
+so at bits 4 to 0 their residues differ (bit 4: -11.5 and +15.5 LSB) on nearly the same DAC, and the two frames
+give a and d apart. Bit 5 of the 228.5 LSB victim (4.5 LSB) has no partner within 16 LSB: its whole error is
+judged.
 """
 
 import sys
@@ -18,25 +25,36 @@ from twinsar.levels import BITS, LSB, ideal_sar
 from twinsar.metrics import RecordError
 
 PERIOD = 1 / 60e6
-FIRST_EDGE = 22          # clock edge of frame a's edge 0; PD falls at 220 ns and the bias settles before edge -4
+FIRST_EDGE = 22          # clock edge of edge 0; PD falls at 220 ns and the bias settles before edge -4
 CONTROL_DELAY = 0.4e-9   # clk to controller output, as through clkbuf, the bridges and d_cosim
 EDGE_TIME = 150e-12
 INPUT_EDGE = 1e-9
 READ_BEFORE = 100e-12    # the top plates and preamplifier are read this long before the comparator clock's mid-swing
-PREAMP_LINEAR_LSB = 6    # decisions nearer balance than this read the preamplifier's gain
+PREAMP_LINEAR_LSB = 6    # reference decisions nearer balance than this read the preamplifier's gain
 JUDGED_LSB = 16          # decisions nearer balance than this are judged; beyond it the preamplifier limits
+PAIRED_LSB = 1           # the two victims' residues at a decision differ by at least this to part a from d
 
-VICTIM_LSB = 228.5       # channel 1's input, -1 dBFS
-AGGRESSOR_LSB = (-228.5, 228.5)  # channel 0's input in frames b and c
-VICTIM_FRAMES = (0, 12, 24)
-AGGRESSOR_FRAMES = (18, 30)
+VICTIM_LSB = {0: (228.5, 255.5), 1: (-228.5, -255.5)}
+# (channel, first rising edge, input in LSB, role): references alone, then both channels six cycles apart
+FRAMES = [
+    (1, 0, -228.5, "reference"),
+    (0, 12, 228.5, "reference"),
+    (1, 24, -255.5, "reference"),
+    (0, 36, 255.5, "reference"),
+    (1, 48, -228.5, "aggressor"),
+    (0, 54, 228.5, "victim"),
+    (1, 60, -228.5, "victim"),
+    (0, 66, 255.5, "victim"),
+    (1, 72, -255.5, "victim"),
+    (0, 78, 228.5, "aggressor"),
+]
 PRETRACK = -4
-LAST_EDGE = 36           # frame c's last decision is on edge 35
+LAST_EDGE = 84           # the last victim's last decision is on edge 83
 DECISIONS = BITS
 
 
 def edge(number, falling=False):
-    """Time of the mid-swing of a clock edge, counted from frame a's edge 0 (the clock source's 200 ps edges)."""
+    """Time of the mid-swing of a clock edge, counted from edge 0 (the clock source's 200 ps edges)."""
     return PERIOD / 4 + (FIRST_EDGE + number + (0.5 if falling else 0)) * PERIOD + 100e-12
 
 
@@ -85,14 +103,13 @@ def pretrack_changes():
 
 
 def input_points():
-    """Differential input (V) against time: channel 1's input while it tracks, channel 0's while it tracks.
-    Each change starts 1 ns after the falling edge that follows a sample, when neither channel tracks and no
-    comparator decides, and takes INPUT_EDGE: a faster step couples through the open input switches onto
-    the held top plates of both channels."""
-    points = [(edge(PRETRACK - 2), VICTIM_LSB * LSB)]
-    for victim, aggressor, x_lsb in zip(VICTIM_FRAMES[1:], AGGRESSOR_FRAMES, AGGRESSOR_LSB):
-        points.append((edge(victim + 3, falling=True) + 1e-9, x_lsb * LSB))
-        points.append((edge(aggressor + 3, falling=True) + 1e-9, VICTIM_LSB * LSB))
+    """Differential input (V) against time, each frame's input while it tracks. Each change starts 1 ns after
+    falling edge 3.5 of the frame before, when neither channel tracks and no comparator decides, and takes
+    INPUT_EDGE: a faster step couples through the open input switches onto the held top plates of both channels."""
+    frames = sorted(FRAMES, key=lambda frame: frame[1])
+    points = [(edge(PRETRACK - 2), frames[0][2] * LSB)]
+    for before, frame in zip(frames, frames[1:]):
+        points.append((edge(before[1] + 3, falling=True) + 1e-9, frame[2] * LSB))
     return points
 
 
@@ -115,16 +132,13 @@ def include_text():
     lines.append("")
 
     # CONTROLS
-    channels = {
-        0: channel_changes(zip(AGGRESSOR_FRAMES, AGGRESSOR_LSB)),
-        1: channel_changes((start, VICTIM_LSB) for start in VICTIM_FRAMES),
-    }
     for channel in (0, 1):
-        channels[channel]["track"] = sorted(channels[channel]["track"] + pretrack_changes()["track"])
+        changes = channel_changes((start, x_lsb) for own, start, x_lsb, _ in FRAMES if own == channel)
+        changes["track"] = sorted(changes["track"] + pretrack_changes()["track"])
         nets = {"track": f"track{channel}", "cmp_en": f"cmp_en{channel}"}
         nets |= {f"{kind}{bit}": f"{kind}{channel}_{bit}" for kind in ("up", "dn") for bit in range(BITS - 2, -1, -1)}
         for key, net in nets.items():
-            lines += control(net, channels[channel].get(key, []))
+            lines += control(net, changes.get(key, []))
     return "\n".join(lines) + "\n"
 
 
@@ -136,43 +150,87 @@ def rising_crossings(time, wave, level):
     return time[index] + (level - wave[index]) / (wave[index + 1] - wave[index]) * (time[index + 1] - time[index])
 
 
-def errors(table, vdd):
-    """Channel 1's decisions in frames b and c against the same decisions of frame a, in LSB at the input.
-
-    Returns the top plates' error and the preamplifier's (its output error over its own gain), each 2 x 9,
-    bit 8 first, with the array's gain (held differential over the input at frame a's first decision) and the
-    preamplifier's gain (its output over the top plates at frame a's decisions within PREAMP_LINEAR_LSB of
-    balance, where it is linear), and which decisions are judged: those within JUDGED_LSB of balance, where the
-    preamplifier is linear and a disturbance of a fraction of an LSB can move the decision. Its output pole
-    (about 2 ns at ss_cold) remembers a disturbance that the top plates have shed by the decision, so its
-    figure is the one that moves a decision."""
-    for name in ("time", "topp1", "topn1", "prep1", "pren1", "cclk1"):
+def channel_readings(table, channel, vdd):
+    """Top-plate and preamplifier differentials (V) at each decision of a channel's reference and victim frames,
+    by their index in FRAMES, bit 8 first, read READ_BEFORE its comparator clock."""
+    names = [f"{name}{channel}" for name in ("topp", "topn", "prep", "pren", "cclk")]
+    for name in ["time"] + names:
         if name not in table:
             raise RecordError(f"no column {name}")
     time = table["time"]
-    clocks = rising_crossings(time, table["cclk1"], vdd / 2)
-    if clocks.size != DECISIONS * len(VICTIM_FRAMES):
-        raise RecordError(f"{clocks.size} comparator clocks on channel 1, {DECISIONS * len(VICTIM_FRAMES)} expected")
-    clocks = clocks.reshape(len(VICTIM_FRAMES), DECISIONS)
-    spacing = np.diff(clocks[:, 0]) / PERIOD
-    if not np.allclose(spacing, np.diff(VICTIM_FRAMES), atol=0.05):
-        raise RecordError(f"frames {spacing} periods apart, {np.diff(VICTIM_FRAMES)} expected")
-    if not np.allclose(np.diff(clocks, axis=1) / PERIOD, 1, atol=0.05):
-        raise RecordError("channel 1's comparator clocks are not one period apart")
-    top = np.interp(clocks - READ_BEFORE, time, table["topp1"] - table["topn1"])
-    preamp = np.interp(clocks - READ_BEFORE, time, table["prep1"] - table["pren1"])
-    gain = abs(top[0, 0]) / (VICTIM_LSB * LSB)
-    if not 0.5 < gain < 1.0:
-        raise RecordError(f"array gain {gain:.3f} is outside 0.5 to 1")
-    linear = (np.abs(top[0]) > 0.2 * gain * LSB) & (np.abs(top[0]) < PREAMP_LINEAR_LSB * gain * LSB)
-    if np.count_nonzero(linear) < 2:
-        raise RecordError("fewer than two decisions of frame a near balance for the preamplifier's gain")
-    preamp_gain = float(np.median(preamp[0, linear] / top[0, linear]))
-    if not 1 < abs(preamp_gain) < 20:
-        raise RecordError(f"preamplifier gain {preamp_gain:.2f} is outside 1 to 20")
-    unit = gain * LSB
-    return {"top": (top[1:] - top[0]) / unit, "preamp": (preamp[1:] - preamp[0]) / (preamp_gain * unit),
-            "gain": gain, "preamp_gain": preamp_gain, "judged": np.abs(top[0]) < JUDGED_LSB * unit}
+    clocks = rising_crossings(time, table[f"cclk{channel}"], vdd / 2)
+    top, preamp = {}, {}
+    for index, (own, start, _, role) in enumerate(FRAMES):
+        if own != channel or role == "aggressor":
+            continue
+        inside = clocks[(clocks > edge(start + 3) - 2e-9) & (clocks < edge(start + 3 + DECISIONS - 1) + 8e-9)]
+        if inside.size != DECISIONS:
+            raise RecordError(f"{inside.size} comparator clocks in channel {channel}'s frame from edge {start}, "
+                              f"{DECISIONS} expected")
+        if not np.allclose(np.diff(inside) / PERIOD, 1, atol=0.05):
+            raise RecordError(f"channel {channel}'s comparator clocks from edge {start} are not one period apart")
+        when = inside - READ_BEFORE
+        top[index] = np.interp(when, time, table[f"topp{channel}"] - table[f"topn{channel}"])
+        preamp[index] = np.interp(when, time, table[f"prep{channel}"] - table[f"pren{channel}"])
+    return top, preamp
+
+
+def errors(table, vdd):
+    """Each channel's errors at every decision of its victim frames against its reference frames, in LSB at the
+    input, and the additive disturbance parted from the gain change.
+
+    Per channel: "top" and "preamp" (2 x 9, victims in VICTIM_LSB order, bit 8 first: the top plates' error and the
+    preamplifier's output error over its own gain), "residue" (the ideal residues, LSB), "judged" (2 x 9,
+    within JUDGED_LSB of balance), "additive" and "gain_change" (9 each, NaN where not judged): at a decision that
+    both victims judge with residues PAIRED_LSB apart, the straight line e = a + d r through their two errors;
+    where one victim alone judges it, its whole error as a and no d. Also the array's gain (held differential
+    over the input at the references' first decision) and the preamplifier's (its output over the top plates at
+    the references' decisions within PREAMP_LINEAR_LSB of balance, where it is linear). Its output pole (about
+    2 ns at ss_cold) remembers a disturbance that the top plates have shed by the decision, so its figure is the
+    one that moves a decision."""
+    figures = {}
+    for channel in (0, 1):
+        top, preamp = channel_readings(table, channel, vdd)
+        frames = {(x_lsb, role): index for index, (own, _, x_lsb, role) in enumerate(FRAMES) if own == channel}
+        references = [frames[(x_lsb, "reference")] for x_lsb in VICTIM_LSB[channel]]
+        victims = [frames[(x_lsb, "victim")] for x_lsb in VICTIM_LSB[channel]]
+        residues = np.array([ideal_sar(x_lsb).residues for x_lsb in VICTIM_LSB[channel]])
+        gain = abs(top[references[0]][0]) / abs(VICTIM_LSB[channel][0] * LSB)
+        if not 0.5 < gain < 1.0:
+            raise RecordError(f"channel {channel}: array gain {gain:.3f} is outside 0.5 to 1")
+        unit = gain * LSB
+        held = np.concatenate([top[index] for index in references])
+        output = np.concatenate([preamp[index] for index in references])
+        linear = (np.abs(held) > 0.2 * unit) & (np.abs(held) < PREAMP_LINEAR_LSB * unit)
+        if np.count_nonzero(linear) < 2:
+            raise RecordError(f"channel {channel}: fewer than two reference decisions near balance for the "
+                              "preamplifier's gain")
+        preamp_gain = float(np.median(output[linear] / held[linear]))
+        if not 1 < abs(preamp_gain) < 20:
+            raise RecordError(f"channel {channel}: preamplifier gain {preamp_gain:.2f} is outside 1 to 20")
+        top_error = np.array([(top[v] - top[r]) / unit for v, r in zip(victims, references)])
+        preamp_error = np.array([(preamp[v] - preamp[r]) / (preamp_gain * unit) for v, r in zip(victims, references)])
+        judged = np.abs(residues) < JUDGED_LSB
+        additive = np.full(DECISIONS, np.nan)
+        gain_change = np.full(DECISIONS, np.nan)
+        for decision in range(DECISIONS):
+            both = judged[:, decision]
+            if both.all() and abs(residues[0, decision] - residues[1, decision]) >= PAIRED_LSB:
+                slope, intercept = np.polyfit(residues[:, decision], preamp_error[:, decision], 1)
+                additive[decision], gain_change[decision] = intercept, slope
+            elif both.any():
+                additive[decision] = preamp_error[both, decision][np.argmax(np.abs(preamp_error[both, decision]))]
+        figures[channel] = {"top": top_error, "preamp": preamp_error, "residue": residues, "judged": judged,
+                            "additive": additive, "gain_change": gain_change, "gain": gain,
+                            "preamp_gain": preamp_gain}
+    return figures
+
+
+def worst(values):
+    """Largest magnitude of the finite values (0 where none)."""
+    values = np.asarray(values, dtype=float)
+    finite = values[np.isfinite(values)]
+    return float(np.max(np.abs(finite))) if finite.size else 0.0
 
 
 def main():
