@@ -12,9 +12,10 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 * The input is delayed by the aperture, from the CLK pin's falling edge to the sampling instant, so that each
 * level passes through its value there. The post measures each channel's instant in the run itself: the delay
 * before the top-plate gate edge at which the input pins line up with the charge held on the top plates before
-* the first decision; it prints the apertures and each level's margin at them. Values: CLK to samp at the clock
-* gate (skew bench) plus the fit's sample delay; the corner's supply tells the corners apart.
-.param aperture = {vdd < 1.14 ? 396e-12 : (vdd > 1.26 ? 169e-12 : 254e-12)}
+* the first decision; it prints the apertures and each level's margin at them. Values: the apertures so measured
+* (mean of both channels) on the drawn sampler and comparator at tt, ss_cold and ff_hot (design notes); the
+* corner's supply tells the corners apart.
+.param aperture = {vdd < 1.14 ? 446e-12 : (vdd > 1.26 ? 222e-12 : 323e-12)}
 .include benches/levels.inc
 .include benches/top_input.inc
 

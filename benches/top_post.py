@@ -45,9 +45,6 @@ def main():
         print(f"instant_before_gate_{channel}_ps = {instant.delay * 1e12:.1f}")
         print(f"array_gain_{channel} = {abs(instant.gain):.4f}")
         print(f"held_residual_{channel}_lsb = {instant.residual / LSB:.3f}")
-        gate = [np.interp(word.sampled_at, table["time"], table[f"gtop{channel}"]) for word in words
-                if word.channel == channel]
-        print(f"gate_at_instant_{channel}_v = {np.mean(gate):.3f}")
     # each level's distance from its decision's threshold at the measured instant, and what is left of it
     # after an instant error of INSTANT_ERROR at the word's slope
     shifts, margins, spares = [], [], []

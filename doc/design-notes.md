@@ -391,6 +391,28 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   level at its instant. The one-code misses are words 7 and 8 at the 255/256 transition (+-0.3 LSB): a lag of
   about 140 ps reads every word right, and bit 7's bottom plates understate it by about 45 ps, so a better
   measure of the lag stays open. Run: top at tt, before and after (clock gate as it was).
+- **The sampling instants were estimates, and the lag from bit 7's bottom plates missed them.** The top post read
+  each word at the top-plate gate edge (gtop through VDD/2) less a lag fitted from bit 7's bottom plates, and the
+  deck delayed its input by an aperture built from the skew bench and the fit (254, 396 and 169 ps at tt, ss_cold
+  and ff_hot); at ss_cold that reading gave 593 to 598 ps, the levels lay up to 0.89 LSB off and the code error
+  read 2. Cause: bit 7's plates are not the charge that is kept, and the top-plate PMOS turns off before its gate
+  reaches VDD/2. Fix: each run measures its own instants from the charge that it holds. Before the first
+  decision each word's top-plate differential is the input at the sampling instant times the array's gain plus an
+  offset; for each channel the post (twinsar/words.py, sampling_delays) tries delays before the gate edge in 1 ps
+  steps and keeps the one whose straight line through the 8 words leaves the least residual. The top and sine
+  posts read every input there by the same code. Measured on the drawn sampler (hold edge 1.14 ns at ss_cold)
+  and comparator, apertures of channel 0 and 1: 322 and 325 ps at tt (127.6 and 124.4 ps before the gate edge,
+  residual 0.23 LSB rms), 447 and 445 ps at ss_cold (227 and 229 ps, 0.42 LSB), 220 and 224 ps at ff_hot (108
+  and 104 ps, 0.03 LSB); the deck's estimates were 70, 50 and 52 ps early. The tt figure agrees with the lag of
+  about 140 ps that read every word right in the earlier note. The deck now holds 323, 446 and 222 ps.
+  Runs: top at tt, ss_cold and ff_hot, `signoff sim`, on the merged drawn sampler (build/h3/top_CORNER).
+- **Levels 0.2 LSB from their thresholds read one code off with an instant 45 ps out.** Each level now names
+  the decision that it puts near balance, and its residue there is at least 0.5 LSB plus its slope times 50 ps
+  (0.6 to 0.85 LSB; twinsar/levels.py, MARGIN_LSB and INSTANT_ERROR, checked by tests/test_levels.py); the post
+  prints each level's margin at the measured instant and what is left after 50 ps. On the runs above, with the
+  old apertures in the deck: smallest margin 0.63, 0.58 and 0.62 LSB at tt, ss_cold and ff_hot, and 0.44,
+  0.27 and 0.30 LSB after 50 ps, short of 0.5 by the aperture error itself; with the measured apertures in the
+  deck the margins come back to their design (not rerun).
 - **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
   without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
   fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
