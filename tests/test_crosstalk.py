@@ -59,9 +59,10 @@ def test_quiet_frames_give_no_error_and_both_gains():
         # 228.5: bits 5 to 0 judged; 255.5: bits 4 to 0 (bit 5 at 31.5 LSB is not)
         assert list(figure["judged"][0]) == [False] * 3 + [True] * 6
         assert list(figure["judged"][1]) == [False] * 4 + [True] * 5
-        # bits 4 to 0 paired, bit 5 judged alone, bits 8 to 6 not at all
-        assert np.all(np.isfinite(figure["gain_change"][4:])) and np.all(np.isnan(figure["gain_change"][:4]))
-        assert np.isfinite(figure["additive"][3]) and np.all(np.isnan(figure["additive"][:3]))
+        # bits 4, 3, 1 and 0 paired with residues of both signs; bit 2 (0.5 and 3.5 LSB) and bit 5 judged whole
+        paired = np.isfinite(figure["gain_change"])
+        assert list(paired) == [False] * 4 + [True, True, False, True, True]
+        assert np.all(np.isfinite(figure["additive"][3:])) and np.all(np.isnan(figure["additive"][:3]))
 
 
 @pytest.mark.parametrize("channel", [0, 1])
@@ -81,16 +82,28 @@ def test_an_additive_disturbance_is_read_whole(channel, decision, lsb):
     figure = figures[channel]
     assert figure["top"][:, decision] == pytest.approx([lsb, lsb], rel=1e-3)
     assert figure["additive"][decision] == pytest.approx(lsb, rel=0.03)
-    assert abs(figure["gain_change"][decision]) < 0.002
+    assert np.isnan(figure["gain_change"][decision]) or abs(figure["gain_change"][decision]) < 0.002
     assert worst(figure["additive"]) == pytest.approx(abs(lsb), rel=0.03)
 
 
 def test_both_parted_at_once_and_the_unpaired_bit_read_whole():
-    figures = errors(bench(additive={(1, 6): 0.25, (1, 3): -0.3}, gain_change={(1, 6): -0.05}), VDD)
+    figures = errors(bench(additive={(1, 5): 0.25, (1, 3): -0.3}, gain_change={(1, 5): -0.05}), VDD)
     figure = figures[1]
-    assert figure["additive"][6] == pytest.approx(0.25, abs=0.02)
-    assert figure["gain_change"][6] == pytest.approx(-0.05, abs=0.005)
+    assert figure["additive"][5] == pytest.approx(0.25, abs=0.02)
+    assert figure["gain_change"][5] == pytest.approx(-0.05, abs=0.005)
     assert figure["additive"][3] == pytest.approx(-0.3, rel=0.03)
+
+
+@pytest.mark.parametrize("channel", [0, 1])
+def test_residues_of_one_sign_are_not_extrapolated(channel):
+    # bit 2: residues 0.5 and 3.5 LSB; a 4 % gain change reads 0.02 and 0.14 LSB, and the larger is judged
+    figures = errors(bench(additive={(channel, 6): 0.1}, gain_change={(channel, 6): 0.04}), VDD)
+    figure = figures[channel]
+    assert np.isnan(figure["gain_change"][6])
+    assert abs(figure["additive"][6]) == pytest.approx(np.max(np.abs(figure["preamp"][:, 6])), rel=1e-9)
+    # channel 0's residues are +0.5 and +3.5 LSB, channel 1's -0.5 and -3.5 LSB
+    expected = 1.04 * (0.1 + 3.5) - 3.5 if channel == 0 else 1.04 * (0.1 - 0.5) + 0.5
+    assert abs(figure["additive"][6]) == pytest.approx(expected, rel=0.05)
 
 
 @pytest.mark.parametrize("first, second", [(0.1, 0.3), (0.3, 0.1)])

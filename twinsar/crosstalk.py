@@ -12,9 +12,9 @@ the comparators, so a victim frame differs from its reference frame only by the 
 
 At a decision the preamplifier reads G (r + a + d r), with r the residue, a the additive disturbance and d the
 other channel's change of the preamplifier's gain; the two victim inputs of a channel share every bit above bit 4,
-so at bits 4 to 0 their residues differ (bit 4: -11.5 and +15.5 LSB) on nearly the same DAC, and the two frames
-give a and d apart. Bit 5 of the 228.5 LSB victim (4.5 LSB) has no partner within 16 LSB: its whole error is
-judged.
+so at bits 4, 3, 1 and 0 their residues take both signs (bit 4: -11.5 and +15.5 LSB) on nearly the same DAC, and
+the two frames give a and d apart. At bit 2 both residues are positive (0.5 and 3.5 LSB) and bit 5 of the 228.5
+LSB victim (4.5 LSB) has no partner within 16 LSB: there the larger whole error is judged.
 """
 
 import sys
@@ -32,7 +32,7 @@ INPUT_EDGE = 1e-9
 READ_BEFORE = 100e-12    # the top plates and preamplifier are read this long before the comparator clock's mid-swing
 PREAMP_LINEAR_LSB = 6    # reference decisions nearer balance than this read the preamplifier's gain
 JUDGED_LSB = 16          # decisions nearer balance than this are judged; beyond it the preamplifier limits
-PAIRED_LSB = 1           # the two victims' residues at a decision differ by at least this to part a from d
+PAIRED_LSB = 1           # the two victims' residues at a decision, of opposite signs, differ by at least this
 
 VICTIM_LSB = {0: (228.5, 255.5), 1: (-228.5, -255.5)}
 # (channel, first rising edge, input in LSB, role): references alone, then both channels six cycles apart
@@ -182,8 +182,9 @@ def errors(table, vdd):
     Per channel: "top" and "preamp" (2 x 9, victims in VICTIM_LSB order, bit 8 first: the top plates' error and the
     preamplifier's output error over its own gain), "residue" (the ideal residues, LSB), "judged" (2 x 9,
     within JUDGED_LSB of balance), "additive" and "gain_change" (9 each, NaN where not judged): at a decision that
-    both victims judge with residues PAIRED_LSB apart, the straight line e = a + d r through their two errors;
-    where one victim alone judges it, its whole error as a and no d. Also the array's gain (held differential
+    both victims judge with residues of opposite signs, the straight line e = a + d r through their two errors,
+    whose a lies between the two victims' own; elsewhere (one victim alone, or residues of one sign, where the
+    line would extrapolate) the larger whole error as a and no d. Also the array's gain (held differential
     over the input at the references' first decision) and the preamplifier's (its output over the top plates at
     the references' decisions within PREAMP_LINEAR_LSB of balance, where it is linear). Its output pole (about
     2 ns at ss_cold) remembers a disturbance that the top plates have shed by the decision, so its figure is the
@@ -215,7 +216,8 @@ def errors(table, vdd):
         gain_change = np.full(DECISIONS, np.nan)
         for decision in range(DECISIONS):
             both = judged[:, decision]
-            if both.all() and abs(residues[0, decision] - residues[1, decision]) >= PAIRED_LSB:
+            if both.all() and residues[0, decision] * residues[1, decision] < 0 \
+                    and abs(residues[0, decision] - residues[1, decision]) >= PAIRED_LSB:
                 slope, intercept = np.polyfit(residues[:, decision], preamp_error[:, decision], 1)
                 additive[decision], gain_change[decision] = intercept, slope
             elif both.any():
