@@ -464,6 +464,21 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   old apertures in the deck: smallest margin 0.63, 0.58 and 0.62 LSB at tt, ss_cold and ff_hot, and 0.44,
   0.27 and 0.30 LSB after 50 ps, short of 0.5 by the aperture error itself; with the measured apertures in the
   deck the margins come back to their design (not rerun).
+- **The crosstalk bench judged channel 1 alone, at one level, and read a gain change as error.** It compared
+  channel 1's preamplifier output at +228.5 LSB with a frame of the same code without channel 0, so a change of
+  the preamplifier's gain read in proportion to the residue (bit 4 decides on -11.5 LSB), and channel 0 and the
+  larger DAC imbalance at 255.5 LSB were never judged. Fix: each channel converts two victims (channel 0 +228.5
+  and +255.5 LSB, channel 1 -228.5 and -255.5 LSB) once alone, back to back, and once with the other channel
+  six cycles away on either side on full-scale inputs of the opposite sign (twinsar/crosstalk.py). The two
+  victims share bits 8 to 5, so at bits 4, 3, 1 and 0 their residues take both signs on nearly the same DAC:
+  the line through their two errors gives the additive part and the gain change apart. At bit 2 (0.5 and 3.5
+  LSB, one sign) and bit 5 (4.5 LSB, no partner within 16 LSB) a line would extrapolate, so the larger whole
+  error is judged there. Results on the drawn sampler with its 1.14 ns hold and the comparator before its
+  faster pole (additive worst, channel 0 / channel 1): 0.135 / 0.129 LSB at tt, 0.353 / 0.370 LSB at ss_cold,
+  0.095 / 0.098 LSB at ff_hot, every worst at bit 2 and at the 255.5 LSB victim (0.227 / 0.240 LSB at 228.5);
+  gain changes 0.07 to 0.5 % at bits 4 and 3, so at this circuit the earlier figure was not a gain artefact. The
+  bench now runs 88 clock edges after its start-up against 40 and took about 11 CPU minutes at ss_cold against 5.4.
+  Runs: crosstalk at tt, ss_cold and ff_hot, `signoff sim` (build/h3/xt_CORNER), merged drawn sampler.
 - **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
   without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
   fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
