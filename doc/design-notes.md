@@ -478,7 +478,11 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   0.095 / 0.098 LSB at ff_hot, every worst at bit 2 and at the 255.5 LSB victim (0.227 / 0.240 LSB at 228.5);
   gain changes 0.07 to 0.5 % at bits 4 and 3, so at this circuit the earlier figure was not a gain artefact. The
   bench now runs 88 clock edges after its start-up against 40 and took about 11 CPU minutes at ss_cold against 5.4.
-  Runs: crosstalk at tt, ss_cold and ff_hot, `signoff sim` (build/h3/xt_CORNER), merged drawn sampler.
+  With the comparator's faster preamplifier merged as well: 0.055 / 0.062 LSB at tt, 0.204 / 0.197 LSB at
+  ss_cold, 0.036 / 0.025 LSB at ff_hot, the worst again at bit 2; at tt channel 0's bit 4 read -0.048 and +0.026
+  LSB whole at its two victims, 0.27 % of gain and -0.017 LSB additive.
+  Runs: crosstalk at tt, ss_cold and ff_hot, `signoff sim`, on the merged drawn sampler (build/h3/xt_CORNER)
+  and on the merged sampler and comparator (build/h3/xtc_CORNER).
 - **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
   without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
   fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
