@@ -476,6 +476,47 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   level at its instant. The one-code misses are words 7 and 8 at the 255/256 transition (+-0.3 LSB): a lag of
   about 140 ps reads every word right, and bit 7's bottom plates understate it by about 45 ps, so a better
   measure of the lag stays open. Run: top at tt, before and after (clock gate as it was).
+- **The sampling instants were estimates, and the lag from bit 7's bottom plates missed them.** The top post read
+  each word at the top-plate gate edge (gtop through VDD/2) less a lag fitted from bit 7's bottom plates, and the
+  deck delayed its input by an aperture built from the skew bench and the fit (254, 396 and 169 ps at tt, ss_cold
+  and ff_hot); at ss_cold that reading gave 593 to 598 ps, the levels lay up to 0.89 LSB off and the code error
+  read 2. Cause: bit 7's plates are not the charge that is kept, and the top-plate PMOS turns off before its gate
+  reaches VDD/2. Fix: each run measures its own instants from the charge that it holds. Before the first
+  decision each word's top-plate differential is the input at the sampling instant times the array's gain plus an
+  offset; for each channel the post (twinsar/words.py, sampling_delays) tries delays before the gate edge in 1 ps
+  steps and keeps the one whose straight line through the 8 words leaves the least residual. The top and sine
+  posts read every input there by the same code. Measured on the drawn sampler (hold edge 1.14 ns at ss_cold)
+  and comparator, apertures of channel 0 and 1: 322 and 325 ps at tt (127.6 and 124.4 ps before the gate edge,
+  residual 0.23 LSB rms), 447 and 445 ps at ss_cold (227 and 229 ps, 0.42 LSB), 220 and 224 ps at ff_hot (108
+  and 104 ps, 0.03 LSB); the deck's estimates were 70, 50 and 52 ps early. The tt figure agrees with the lag of
+  about 140 ps that read every word right in the earlier note. The deck now holds 323, 446 and 222 ps.
+  Runs: top at tt, ss_cold and ff_hot, `signoff sim`, on the merged drawn sampler (build/h3/top_CORNER).
+- **Levels 0.2 LSB from their thresholds read one code off with an instant 45 ps out.** Each level now names
+  the decision that it puts near balance, and its residue there is at least 0.5 LSB plus its slope times 50 ps
+  (0.6 to 0.85 LSB; twinsar/levels.py, MARGIN_LSB and INSTANT_ERROR, checked by tests/test_levels.py); the post
+  prints each level's margin at the measured instant and what is left after 50 ps. On the runs above, with the
+  old apertures in the deck: smallest margin 0.63, 0.58 and 0.62 LSB at tt, ss_cold and ff_hot, and 0.44,
+  0.27 and 0.30 LSB after 50 ps, short of 0.5 by the aperture error itself; with the measured apertures in the
+  deck the margins come back to their design (not rerun).
+- **The crosstalk bench judged channel 1 alone, at one level, and read a gain change as error.** It compared
+  channel 1's preamplifier output at +228.5 LSB with a frame of the same code without channel 0, so a change of
+  the preamplifier's gain read in proportion to the residue (bit 4 decides on -11.5 LSB), and channel 0 and the
+  larger DAC imbalance at 255.5 LSB were never judged. Fix: each channel converts two victims (channel 0 +228.5
+  and +255.5 LSB, channel 1 -228.5 and -255.5 LSB) once alone, back to back, and once with the other channel
+  six cycles away on either side on full-scale inputs of the opposite sign (twinsar/crosstalk.py). The two
+  victims share bits 8 to 5, so at bits 4, 3, 1 and 0 their residues take both signs on nearly the same DAC:
+  the line through their two errors gives the additive part and the gain change apart. At bit 2 (0.5 and 3.5
+  LSB, one sign) and bit 5 (4.5 LSB, no partner within 16 LSB) a line would extrapolate, so the larger whole
+  error is judged there. Results on the drawn sampler with its 1.14 ns hold and the comparator before its
+  faster pole (additive worst, channel 0 / channel 1): 0.135 / 0.129 LSB at tt, 0.353 / 0.370 LSB at ss_cold,
+  0.095 / 0.098 LSB at ff_hot, every worst at bit 2 and at the 255.5 LSB victim (0.227 / 0.240 LSB at 228.5);
+  gain changes 0.07 to 0.5 % at bits 4 and 3, so at this circuit the earlier figure was not a gain artefact. The
+  bench now runs 88 clock edges after its start-up against 40 and took about 11 CPU minutes at ss_cold against 5.4.
+  With the comparator's faster preamplifier merged as well: 0.055 / 0.062 LSB at tt, 0.204 / 0.197 LSB at
+  ss_cold, 0.036 / 0.025 LSB at ff_hot, the worst again at bit 2; at tt channel 0's bit 4 read -0.048 and +0.026
+  LSB whole at its two victims, 0.27 % of gain and -0.017 LSB additive.
+  Runs: crosstalk at tt, ss_cold and ff_hot, `signoff sim`, on the merged drawn sampler (build/h3/xt_CORNER)
+  and on the merged sampler and comparator (build/h3/xtc_CORNER).
 - **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
   without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
   fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
