@@ -179,3 +179,8 @@ def test_the_input_changes_only_while_neither_channel_tracks_nor_decides():
 def test_the_include_matches_its_generator():
     with open("benches/crosstalk.inc") as handle:
         assert handle.read() == include_text()
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(RecordError):
+        worst([np.nan, np.nan])

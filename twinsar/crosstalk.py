@@ -229,10 +229,12 @@ def errors(table, vdd):
 
 
 def worst(values):
-    """Largest magnitude of the finite values (0 where none)."""
+    """Largest magnitude of the finite values; none at all is an error, never a zero."""
     values = np.asarray(values, dtype=float)
     finite = values[np.isfinite(values)]
-    return float(np.max(np.abs(finite))) if finite.size else 0.0
+    if not finite.size:
+        raise RecordError("no decision to judge")
+    return float(np.max(np.abs(finite)))
 
 
 def main():
