@@ -9,13 +9,14 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 .param t_end = {t_pd + 163*tclk}
 
 * SAMPLING INSTANT
-* The input is delayed by the aperture, from the CLK pin's falling edge to the sampling instant, so that each
-* level passes through its value there. The post measures each channel's instant in the run itself: the delay
-* before the top-plate gate edge at which the input pins line up with the charge held on the top plates before
-* the first decision; it prints the apertures and each level's margin at them. Values: the apertures so measured
-* (mean of both channels) on the drawn sampler and comparator at tt, ss_cold and ff_hot (design notes); the
-* corner's supply tells the corners apart.
-.param aperture = {vdd < 1.14 ? 446e-12 : (vdd > 1.26 ? 222e-12 : 323e-12)}
+* The post measures each channel's sampling instant in the run itself: the delay before the top-plate gate edge
+* at which the input pins line up with the charge held on the top plates before the first decision. It prints
+* the apertures (CLK pin's falling edge to that instant) and each level's margin there. The pins lag the source by
+* its 50 ohm into the tracking channel's switches and plates, so the source is delayed by the aperture less that
+* lag, and each level passes through its value at the pins at the instant. Values, measured on the drawn
+* sampler and comparator at tt, ss_cold and ff_hot: apertures 316.5, 436.1 and 218.5 ps, lags 75, 82 and 65 ps
+* (the levels against the pins at the measured instants); the corner's supply tells the corners apart.
+.param aperture = {vdd < 1.14 ? 355e-12 : (vdd > 1.26 ? 153e-12 : 242e-12)}
 .include benches/levels.inc
 .include benches/top_input.inc
 
