@@ -1,6 +1,6 @@
 .subckt clkgate clk track cmp_en samp cclk vdd vss
 * LOCAL CLOCK INVERSE
-xmp_clk clk_b clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; first stage of the sampling edge, sized for matching
+xmp_clk clk_b clk vdd vdd sg13_lv_pmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u ; first stage of the sampling edge, sigma(Vt) 2.5 mV; not wider: it would speed the sampling instant
 xmn_clk clk_b clk vss vss sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u ; equal edges with the 6u PMOS
 
 * TRACK LATCH
@@ -10,9 +10,9 @@ xmp_tin track_b track vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p p
 xmn_tin track_b track vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; input driver
 xmp_tl1 track_p track_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; 2-stack, large for delay matching
 xmp_tl2 track_l clk track_p vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as above
-xmn_tl2 track_l clk_b track_n vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the samp falling edge
-xmn_tl1 track_n track_b vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as above
-xmp_tlb track_lb track_l vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives samp buffer and keeper, sized for matching
+xmn_tl2 track_l clk_b track_n vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; sets the samp falling edge: sigma(Vt) 3.8 mV
+xmn_tl1 track_n track_b vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; as above
+xmp_tlb track_lb track_l vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; drives samp buffer and keeper, sigma(Vt) 3.0 mV; not wider: it would speed the sampling instant
 xmn_tlb track_lb track_l vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as above
 xmp_tk1 track_kp track_lb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; keeper, only holds while clk is high
 xmp_tk2 track_l clk_b track_kp vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as above
@@ -21,7 +21,7 @@ xmn_tk1 track_kn track_lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=
 
 * SAMP DRIVER
 xmp_samp samp track_lb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; route and the sampler's 7 um input, sized for matching
-xmn_samp samp track_lb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; as above
+xmn_samp samp track_lb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; times the sampling edge: sigma(Vt) 3.8 mV, fast samp fall
 
 * COMPARATOR ENABLE LATCH
 * Same latch as for track

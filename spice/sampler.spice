@@ -72,11 +72,11 @@ xsiden vinn bpln8 bpln7 bpln6 bpln5 bpln4 bpln3 bpln2 bpln1 bpln0 bphn8 bphn7 bp
 xmpsamp sampb samp vdd vdd sg13_lv_pmos w=4.8u l=0.13u ng=2 as=1.632p ad=0.912p ps=10.96u pd=5.56u ; first stage of the sampling edge: its Vt mismatch is channel skew
 xmnsamp sampb samp vss vss sg13_lv_nmos w=2.4u l=0.13u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; half the PMOS
 xmptrack track sampb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; fast edge into the gtop driver, for skew
-xmntrack track sampb vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; sets the sampling edge: large for matching
+xmntrack track sampb vss vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=1.52p ps=17.36u pd=8.76u ; sets the sampling edge: sigma(Vt) 3.8 mV, fast track fall into the gtop driver
 
 * TOP-PLATE GATE
 * Opens both top-plate switches first, so the sampled charge is fixed before the input switches move.
-xmpgtop gtop track vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u ; 450 fF of switch gates; fast rise opens the switch
+xmpgtop gtop track vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3 as=2.88p ad=2.88p ps=17.44u pd=17.44u ; 450 fF of switch gates in about 120 ps; 12 not 16 um keeps the sampling instant where the faster track edge put it
 xmngtop gtop track vss vss sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u
 
 * INPUT SWITCH DELAY

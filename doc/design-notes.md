@@ -326,6 +326,25 @@ folders were scratch folders under build/.
   with --seed 2 the same circuit gives -17.7 to +19.5 ps (sigma 6.2, met). The row sits at the edge of its limit
   for any draw; the clock path's matching needs its own margin. Runs: `signoff sim signoff/twinsar.toml skew
   --corner ss_cold --samples 30` with seeds 1 and 2.
+- **Skew margin: which stages set it, and the resizing.** One device at a time, a 10 mV threshold shift (a source in
+  series with its gate) on channel 0's nominal ss_cold deck, times the kit's sigma(Vt) (3.9 mV um for NMOS, 2.2 for
+  PMOS, over sqrt(WL)), gave per channel: sampler track NMOS (4 um) 1.20 ps, clock gate samp NMOS (4 um) 0.74, sampler
+  samp PMOS 0.61, latch NMOS pair 0.54 and 0.49, latch output PMOS 0.43, sampler gtop PMOS 0.43, clock inverter PMOS
+  0.40; a 2 nm length shift (the kit's per-instance sigma) 0.4 to 0.7 ps on each driver of the edge. These add to
+  about 2.4 ps a channel, about half the measured spread; the rest was not placed. The NMOS of the edge carry twice
+  the PMOS sigma(Vt) at equal width, so they grew: track NMOS 4 -> 8 um (two fingers), clock gate samp NMOS, and both
+  latch stack NMOS 4 -> 8 um. With the inverter and latch output PMOS also widened (8 and 6 um) the sampling instant
+  moved 52 ps early at ss_cold (30 to 39 ps at ff_hot and tt); the two PMOS stay at 6 and 4 um, and the gtop PMOS went
+  from 16 to 12 um (3 fingers): its 1.8 mV sigma(Vt) costs little, and the slower gtop stage puts the instant back.
+  CLK to gtop (CLK's falling midpoint to gtop at VDD/2, nominal): tt 444.6 -> 436.8 ps, ss_cold 661.0 -> 652.6, ff_hot
+  324.8 -> 314.9. Skew at ss_cold, 30 samples, default seed: 3 sigma -14.4 to +12.2 ps (mean -1.1, sigma 4.44; before
+  -18.6 to +23.4, sigma 7.0); --seed 2: -19.5 to +19.3 ps (mean -0.1, sigma 6.47; before -17.7 to +19.5, sigma 6.2),
+  met but without margin: the second draw does not confirm the first, and the row still needs margin. Sampler
+  configuration: SIGNOFF PASS (top_plate_first 314 ps, hold_after 150.2, hold_before 701.3, hold_delay 1125.2 ps).
+  Runs: the one-at-a-time decks at ss_cold; `signoff sim signoff/twinsar.toml skew` with --samples 0 at tt, ss_cold
+  and ff_hot before and after, and with --samples 30 at ss_cold, seeds 1 and 2; `signoff run signoff/sampler.toml -j
+  2`. With every PMOS widened as well (instant 52 ps early) the first 14 default-seed samples gave sigma 4.6 ps, no
+  better.
 
 ## Controller bench, reset test and flow
 
