@@ -345,6 +345,14 @@ folders were scratch folders under build/.
   and ff_hot before and after, and with --samples 30 at ss_cold, seeds 1 and 2; `signoff run signoff/sampler.toml -j
   2`. With every PMOS widened as well (instant 52 ps early) the first 14 default-seed samples gave sigma 4.6 ps, no
   better.
+- **The skew bench's own error at reltol 1e-3 is up to 8 ps a sample.** Per-stage crossings of both channels in four
+  of the largest samples (re-timed sampling edge, seed 2 samples 4, 6 and 8, default-seed sample 4) put 5.5 to 7.7 ps
+  of each skew on the shared clk_int node itself: its falling edge six cycles later sits that far off six periods, and
+  it carries through both paths. At reltol 1e-4 that term falls to 0.3 and 0.5 ps, and samples 6 and 8 read +5.5 and
+  -4.2 ps against +12.6 and -11.4 (66 s against 121 s a sample); a 10 mV shift on one device of a nominal deck had
+  likewise moved clk_int by 7.5 ps. The bench is unchanged: the row's figure is read as it stands, and a tighter bench
+  is a decision for the row, not for this fix. Runs: the per-stage copies of samples 20004, 20006, 20008 (seed 2) and
+  4 (seed 1) at reltol 1e-3, and of 20006 and 20008 at 1e-4; the 20 ps maximum-step copies were stopped unfinished.
 
 ## Controller bench, reset test and flow
 
