@@ -13,10 +13,11 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 * at which the input pins line up with the charge held on the top plates before the first decision. It prints
 * the apertures (CLK pin's falling edge to that instant) and each level's margin there. The pins lag the source by
 * its 50 ohm into the tracking channel's switches and plates, so the source is delayed by the aperture less that
-* lag, and each level passes through its value at the pins at the instant. Values, measured on the drawn
-* sampler and comparator at tt, ss_cold and ff_hot: apertures 316.5, 436.1 and 218.5 ps, lags 75, 82 and 65 ps
-* (the levels against the pins at the measured instants); the corner's supply tells the corners apart.
-.param aperture = {vdd < 1.14 ? 355e-12 : (vdd > 1.26 ? 153e-12 : 242e-12)}
+* lag, and each level passes through its value at the pins at the instant. Values at tt, ss_cold and ff_hot:
+* apertures 316.5, 436.1 and 218.5 ps measured on the drawn sampler and comparator, less the 8, 8 and 10 ps by
+* which the wider sampling-edge drivers since moved the top-plate gate edge (skew bench, nominal); lags 75, 82
+* and 65 ps (the levels against the pins at the measured instants). The corner's supply tells the corners apart.
+.param aperture = {vdd < 1.14 ? 347e-12 : (vdd > 1.26 ? 143e-12 : 234e-12)}
 .include benches/levels.inc
 .include benches/top_input.inc
 
