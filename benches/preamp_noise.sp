@@ -4,7 +4,7 @@ preamplifier input-referred noise, latch in reset
 * transient, so the preamplifier is analysed by .noise at its operating point with clk low.
 * Band: 1 kHz (the first bin of a 4096-sample record at 5 MS/s) to 5 GHz, 1/(2*Tint) for the
 * StrongARM's shortest integration window (about 0.1 ns at ff_hot). The preamp output pole,
-* 230 MHz at ss_cold and 310 MHz at ff_hot, sets the bandwidth well inside that limit.
+* 170 MHz at ss_cold and 250 MHz at ff_hot, sets the bandwidth well inside that limit.
 .param cm_in=0.79
 
 * SUPPLY, BIAS, COMPARATOR

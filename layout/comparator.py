@@ -198,6 +198,25 @@ for s, side in SIDES:
     via(s * X_PRE, y_head_high, 2, 3)
     via(s * X_VDD, y_vdd_res, 2, 3)
 
+# BANDWIDTH CAPACITORS
+# over the loads; bottom plates (Metal5) joined into one vss plate, top plates out to the pre straps
+Y_MIM = 25.0
+MIM_SIDE = 2.0  # xc_limp, xc_limn: as in spice/comparator.spice
+for s, side in SIDES:
+    x_mim = 1.0 if s > 0 else -1.0 - MIM_SIDE  # inner edges fixed, so the vss plate joins them
+    mim = pcell("cmim", {"model": "cap_cmim", "w": um(MIM_SIDE), "l": um(MIM_SIDE)}, x_mim, Y_MIM)
+    plate = mim.dbbox_per_layer(layout.layer(*LAYERS["TopMetal1"]))
+    x_plate = x_mim + (plate.right if s < 0 else plate.left)  # the tab covers the whole top plate:
+    y_tab = Y_MIM + MIM_SIDE / 2                                # a small plate is under TM1's width alone
+    rect("TopMetal1", s * X_PRE, y_tab - 1.05, x_plate, y_tab + 1.05)  # as tall as the via island
+    pcell("via_stack", {"b_layer": "Metal5", "t_layer": "TopMetal1", "vn_columns": 2, "vn_rows": 2,
+                        "vt1_columns": 2, "vt1_rows": 2}, s * X_PRE, y_tab)
+    via(s * X_PRE, y_tab, 3, 5)
+rect("Metal5", -0.4, Y_MIM - 0.6, 0.4, Y_MIM + MIM_SIDE + 0.6)
+hwire("Metal5", -X_VSS - 0.3, X_VSS + 0.3, Y_MIM - 0.3, 0.6)
+for s, _ in SIDES:
+    via(s * X_VSS, Y_MIM - 0.3, 3, 5)
+
 # PRE AND SUPPLY STRAPS
 Y_PRE_GATE = 47.95
 Y_VDD_RAIL = 59.8

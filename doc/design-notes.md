@@ -273,6 +273,39 @@ folders were scratch folders under build/.
   ss_cold (722 ns). A scratch copy of the deck with reltol=1e-4 ran the last two through. The stiff event at
   regeneration (known.md) is not the pole's; the bench as CI runs it (drawn cells, reltol=1e-3) ran at all three
   corners with the chosen comparator and the re-timed sampler.
+- **On the bench that parts the additive error from the gain change, no limiting MIM left 0.20 LSB at ss_cold;
+  6.3 fF MIMs are back.** With no MIMs (pole 0.70 ns at ss_cold) the worst additive figure was 0.204 at ss_cold,
+  all at bit 2, where the fast pole passes the top plates' late positive tail. Candidates on the drawn sampler
+  (hold 1.14 ns after samp) and comparator, square cap_cmim on each preamplifier output drawn as at first (inner
+  edges at +-1.0 um, the TopMetal1 tab now over the whole top plate, since a 2 um MIM's own plate is 1.26 um wide,
+  under TM1.a), each run through to its end with the bench's own reltol=1e-3. Worst additive part, channel 0 /
+  channel 1, LSB (worst gain change, %):
+
+  | MIMs | ss_cold | tt | ff_hot | worst |
+  |---|---|---|---|---|
+  | none | 0.204 / 0.197 (0.51 / 1.70) | 0.055 / 0.062 (0.27 / 0.71) | 0.036 / 0.025 (0.41 / 1.76) | 0.204 |
+  | 6.3 fF, 2.0 um (chosen) | 0.104 / 0.094 (0.74 / 1.14) | 0.132 / 0.129 (0.34 / 1.44) | 0.041 / 0.040 (0.91 / 1.47) | 0.132 |
+  | 8.3 fF, 2.3 um | 0.057 / 0.055 (0.64 / 1.04) | 0.143 / 0.140 (0.54 / 1.34) | 0.046 / 0.048 (0.34 / 1.50) | 0.143 |
+  | 10.6 fF, 2.6 um | 0.085 / 0.096 (0.59 / 1.40) | not run | not run | |
+
+  Every worst is bit 2, judged whole (residues +0.5 and +3.5 LSB). At ss_cold the MIMs trade the hold's memory
+  against the top plates' tail: bit 2 of the 228.5 and 255.5 LSB victims read +0.10 and +0.03 with 6.3 fF, +0.06
+  and -0.02 with 8.3 fF, +0.01 and -0.09 with 10.6 fF. At tt the same MIMs double bit 2 (+0.10 to +0.14 against
+  +0.06 with none) while the top plates read -0.02 to -0.03 there: the added error is the preamplifier's memory of
+  an earlier event, which one was not parted. Bits 1 and 0 stay within 0.05 LSB and the gain change
+  within 1.8 % for every candidate. Chosen: 6.3 fF, the lowest worst over the three corners (0.132 at tt against
+  0.143 for 8.3 fF and 0.204 for none); the aim of 0.12 LSB is not reached by any candidate here. The 6 fF
+  candidate that had stopped at 538 ns on the older bench ran through at every corner. With it, at tt, ss_cold and
+  ff_hot: pole 0.76, 0.92 and 0.64 ns, gain 5.27, 5.20 and 5.26, I*R 0.23 V at ss_cold; preamp noise 0.200, 0.175
+  and 0.220 mV (0.227, 0.201 and 0.247 with none); comparator delay 0.48, 0.95 and 0.34 ns with no wrong decision;
+  static current 24.3, 14.2 and 37.5 uA; comp_offset at tt 2.27 mV sigma over 30 samples (2.18 with none).
+  `signoff run signoff/comparator.toml`: SIGNOFF PASS, comp_delay 0.948 ns, the drain-via fault caught by LVS (its
+  patch applies unchanged). Runs: crosstalk by `signoff sim` of scratch copies of twinsar.toml naming each
+  candidate's layout (the layout script with its MIM_SIDE) and schematic, at each corner (build/h5/xt_dSIDE_CORNER;
+  10.6 fF only on a first draw with the older tab, which broke TM1.a at 2.0 um, build/h5/xt_m2.6_ss_cold; the 6.3 fF
+  one within 0.002 LSB of the clean one); none from build/h3/xtc_CORNER; each candidate's DRC and LVS clean in a
+  scratch comparator configuration; preamp_noise, comparator and the ac pole deck at three corners
+  (build/h5/noise_CORNER, comp_CORNER, pole_CORNER); comp_offset at tt, 30 samples (build/h5/offset_tt).
 
 ## Drawn sampler
 
