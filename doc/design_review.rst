@@ -211,11 +211,75 @@ work that draws the remaining cells and are not repaired here.
        samples: channel 0's hold, 3.5 ns after its sampling edge, moved channel 1's bit-2 decision through the
        50 ohm references and the comparator preamplifier's 2 ns memory
      - binding row
-     - not repaired yet: a crosstalk bench in CI with its row (unmet, pending); a later comparator clock cured
-       the bench but stopped the whole-circuit runs, and was not kept
-     - crosstalk bench at every corner (row crosstalk); make sine at three corners
+     - the drawn sampler's hold edge moved from 3.1 to 1.15 ns after samp at ss_cold, and the preamplifier's
+       output pole chosen against every event of the other channel (0.92 ns at ss_cold); a later comparator
+       clock had cured the bench but stopped the whole-circuit runs, and was not kept
+     - crosstalk bench at every corner, both channels (row crosstalk); make sine at three corners
    * - V1
      - CI took 201 CPU minutes and would not land on a 2-core machine within 120 minutes
      - CI
      - planted faults aimed at rows that run once; attempts on the fit and the skew bench recorded
      - .ci/run output
+
+Review of the first repairs
+---------------------------
+
+Held on the first repairs of U1 to U7, with the crosstalk row still unmet, by reading the changed cells, benches,
+posts, controller and notes, by a clean-clone CI run, and by scratch runs of the crosstalk bench at ss_cold with
+each drawn cell swapped for its schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - the README and datasheet showed sndr at ss_cold as met (model) while a sine through the transistors
+       gave 49.6 dB there and the model missed the circuit by 2 LSB
+     - documents
+     - U7 repaired at its cause (W6); until the sine is rerun on the mended circuit, the tables that show sndr at
+       ss_cold say so
+     - crosstalk row at every corner; make sine at ss_cold
+   * - W2
+     - the crosstalk bench judged channel 1 alone at one level and read a change of the preamplifier's gain as
+       error
+     - binding row
+     - both channels judged at two levels each, the additive disturbance parted from the gain change by
+       residues of both signs at the same decision; the sine bench gets rows in runs/outside.toml
+     - crosstalk bench at every corner; make sine
+   * - W3
+     - the sampling instants were estimates, up to 200 ps off at ss_cold, so levels near their thresholds
+       could read false errors or hide real ones
+     - binding row
+     - each whole-circuit run measures its instants from the charge it holds; the deck takes measured apertures;
+       every level lies at least 0.5 LSB plus its slope times 50 ps from its threshold; the sine post reads at
+       the same instants
+     - top bench at every corner (model_match_corners); sine bench
+   * - W4
+     - the logic bench never raised PD in the wake count, the unread frames or before the first word
+     - logic
+     - PD raised on every edge from 3 to 71 at 16 phases; make pd-pulse at three corners
+     - logic bench; make pd-pulse
+   * - W5
+     - U7 was parked under the three-attempts rule with its two named levers untried, and model_match_corners,
+       once met, was parked in pending
+     - binding row
+     - the levers tried on the drawn cells (W6); a row once met leaves pending only by being met again
+     - crosstalk row and model_match_corners at every corner
+   * - W6
+     - the drawn sampler's hold rose 3.10 ns after samp at ss_cold against 1.68 ns on its schematic, and the
+       preamplifier's memory of that earlier-moved kick was 1.96 LSB at a decision
+     - binding row
+     - the sampler's hold path re-timed on its extracted netlist and held by a row on the drawn cell; the
+       preamplifier's pole chosen on the drawn comparator against every event of the other channel
+     - sampler_timing's hold_delay row; crosstalk row at every corner
+   * - W7
+     - a 64-word sine through the whole circuit stopped with 'timestep too small' at ss_cold while a comparator
+       regenerated; both channels erred
+     - CI
+     - every whole-circuit run reaches its end; channel 0 judged as a victim (W2); instants measured (W3)
+     - make sine at three corners; crosstalk row for both channels

@@ -558,6 +558,18 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   old apertures in the deck: smallest margin 0.63, 0.58 and 0.62 LSB at tt, ss_cold and ff_hot, and 0.44,
   0.27 and 0.30 LSB after 50 ps, short of 0.5 by the aperture error itself; with the measured apertures in the
   deck the margins come back to their design (not rerun).
+- **With the measured apertures in the deck, the levels lay 0.6 LSB nearer their thresholds.** The first top
+  runs with the measured apertures (323, 446 and 222 ps) printed smallest margins of 0.28, 0.22 and 0.33 LSB at
+  tt, ss_cold and ff_hot, against 0.63, 0.58 and 0.62 with the old estimates, and every input at its instant lay
+  0.57 to 0.68 LSB short of its level. Cause: the instant is measured on the input pins, but the deck delays the
+  source, and the pins lag the source by its 50 ohm into the tracking channel's switches and plates. A straight
+  line through each run's 16 words (level less the pins' value, against the slope) gives the lag: 75, 82 and
+  65 ps, within 0.08, 0.01 and 0.25 LSB at every word (the most at ff_hot, on the words near a sine piece's peak).
+  Fix: the deck delays the source by the measured aperture less that lag (242, 355 and 153 ps), then by 8, 8 and
+  10 ps less once the sampling edge's drivers were widened for skew (234, 347 and 143 ps). All rows of the top
+  bench were met in those runs (code error 0, 0 and 1, wake error 0, model difference 1, 0 and 0 LSB).
+  Runs: top at tt, ss_cold and ff_hot, `signoff sim`, on the re-timed sampler and the comparator without limiting
+  capacitors (build/int/top_CORNER).
 - **The crosstalk bench judged channel 1 alone, at one level, and read a gain change as error.** It compared
   channel 1's preamplifier output at +228.5 LSB with a frame of the same code without channel 0, so a change of
   the preamplifier's gain read in proportion to the residue (bit 4 decides on -11.5 LSB), and channel 0 and the
