@@ -37,7 +37,8 @@ xcore vinp vinn vrefp vrefn clk pd clk_int
 ccmp0 cmp0 0 5f
 ccmp1 cmp1 0 5f
 
-.options method=gear reltol=1e-3
+* reltol=1e-4: at 1e-3 the run stopped with 'timestep too small' at ff_hot while the comparators regenerated
+.options method=gear reltol=1e-4
 .save v(xcore.xchannel0.topp) v(xcore.xchannel0.topn) v(xcore.xchannel0.cclk)
 + v(xcore.xchannel1.topp) v(xcore.xchannel1.topn) v(xcore.xchannel1.cclk)
 + v(xcore.xchannel0.xcomparator.pre_p) v(xcore.xchannel0.xcomparator.pre_n)
