@@ -38,64 +38,82 @@ frame that is read follows a conversion of its own channel.
 
 ## Results
 
-The sampler and the comparator are drawn (doc/sampler_layout.png, doc/comparator_layout.png), and every bench
-simulates their extracted netlists, capacitance only. The cdac, bias, clkgate and clkbuf are simulated from the
-schematic with estimated wire loads. The model's rows come from the real-number model, fitted at the same corner
-and mismatch sample from short runs of those same netlists. The table below gives the figures of `.ci/run` on a
-clean clone of the landed commit e93eb34 with an empty HOME (2026-12-20), which ended SIGNOFF PASS for all three
-configurations (twinsar.toml, sampler.toml and comparator.toml). The work after it (the wake frames, the moving
-input in the top bench, the crosstalk bench and the faults aimed at single runs) has no clean-clone CI figure
-yet: its own runs are listed after the table, each with the run that made it. Only SIGNOFF PASS signs a
-configuration off. signoff/pending lists what is still open, including the crosstalk row, which is unmet.
-doc/datasheet.md gives the same figures as a datasheet.
+Every analog cell is simulated as transistors. The sampler and the comparator are drawn (doc/sampler_layout.png,
+doc/comparator_layout.png), and every bench simulates their extracted netlists, capacitance only. The cdac, bias,
+clkgate and clkbuf are simulated from the schematic with estimated wire loads. The model's rows come from the
+real-number model, fitted at the same corner and mismatch sample from short runs of those same netlists.
+
+The table gives the figures of `.ci/run` on a clean clone of commit 8a3e934 with an empty HOME (2026-12-21),
+which ended SIGNOFF PASS for all three configurations (twinsar.toml, sampler.toml and comparator.toml). Its
+figures equal those of the clean clone of commit e2ca7bd, the run before it, in every row but crosstalk: there the
+crosstalk bench, at reltol=1e-3, stopped with 'timestep too small' at ff_hot, and it now runs at reltol=1e-4.
+The documents' own commit after 8a3e934 changes no source, bench or configuration. Only SIGNOFF PASS signs a configuration off; signoff/pending lists
+what is still open. doc/datasheet.md gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr, worst of 3 mismatch samples | at least 50 dB | 53.90 | 54.02 | 53.56 | model | met |
-| thd_sampled | at most -60 dBc | -84.1 | -78.7 | -84.2 | extracted sampler and comparator | met |
-| comp_delay | at most 6 ns | 0.47 | 0.94 | 0.33 | extracted comparator | met, also in comparator.toml |
-| comp_offset, sigma of 30 samples | at most 4 mV | 2.22 | | | extracted comparator | met |
-| wake_error | at most 2 LSB | 0 | 1 | 0 | whole circuit | met |
-| power | at most 0.9 mW | 0.131 | | | whole circuit | met (VDD 0.124, VREFP 0.005, VREFN 0.002 mW) |
-| pd_current | at most 10 uA | | | 1.91 | pd bench, macro | met |
-| function_tt and function | at most 2 LSB | 0 | 1 | 0 | whole circuit, 16 words | met, 16 words each |
-| bias_startup | at most 500 ns | 61.7 | 69.0 | 56.0 | bias bench, schematic | met |
-| model_match (tt), model_match_corners | at most 1 LSB | 0 | 1 | 0 | model against the whole circuit | met |
-| logic_bench | no failure | 0 | | | Icarus, model with an ideal converter's parameters | met: 1,753 words over 193 wakes |
+| sndr, worst of 3 mismatch samples | at least 50 dB | 53.60 | 53.78 | 53.29 | model | met; see the note on ss_cold below |
+| thd_sampled | at most -60 dBc | -83.3 | -77.5 | -83.4 | extracted sampler and comparator | met |
+| comp_delay | at most 6 ns | 0.48 | 0.95 | 0.34 | extracted comparator | met, also in comparator.toml |
+| comp_offset, sigma of 30 samples | at most 4 mV | 2.27 | | | extracted comparator | met |
+| wake_error | at most 2 LSB | 0 | 0 | 0 | whole circuit | met |
+| power | at most 0.9 mW | 0.132 | | | whole circuit | met |
+| pd_current | at most 10 uA | | | 2.02 | pd bench, macro | met |
+| function_tt and function | at most 2 LSB | 1 | 1 | 1 | whole circuit, 16 words | met, 16 words each |
+| bias_startup | at most 500 ns | 61.2 | 68.4 | 55.6 | bias bench, schematic | met |
+| model_match (tt), model_match_corners | at most 1 LSB | 1 | 1 | 1 | model against the whole circuit | met |
+| crosstalk, worst additive part of either channel | at most 0.25 LSB | 0.111 | 0.069 | 0.038 | crosstalk bench, whole circuit | met |
+| logic_bench | no failure | 0 | | | Icarus, model with an ideal converter's parameters | met |
 | logic_reset | no unknown output | 0 | | | Icarus, registers starting unknown | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | 1.057, 0.087 | | | stock OpenROAD flow, worst of slow and fast corners, 5 % derate | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | 0.925, 0.080 | | | stock OpenROAD flow, worst of slow and fast corners, 5 % derate | met |
 | flow_violations | none | 0 | | | the same flow: routing DRC and antennas | met |
-| preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.170 | 0.147 | 0.189 | extracted comparator | met |
-| offset_spur (stretch), worst of 3 samples | at most -70 dBFS | -89.4 | -82.9 | -85.4 | model, after equalization | met |
+| preamp_noise (stretch, an estimate from .noise) | at most 0.3 mV | 0.200 | 0.175 | 0.220 | extracted comparator | met |
+| offset_spur (stretch), worst of 3 samples | at most -70 dBFS | -84.0 | -92.8 | -86.3 | model, after equalization | met |
+
+**sndr at ss_cold.** Before the repair below, a coherent sine near Nyquist through the whole circuit at ss_cold
+gave 49.6 dB against 55.3 dB for an ideal quantizer of its own sampled inputs, while the model, fitted on
+single-channel runs, gave 54.0 dB: there the transistors disagreed with the model's row. The crosstalk row that
+stands for that mechanism is now met at every corner, and the model agrees with the whole circuit within 1 LSB at
+every corner on the moving input, but the sine has not yet been run through the mended circuit (`make sine`), so
+the model's sndr at ss_cold is not yet confirmed on the transistors.
 
 The model bench fits the model at its corner and sample, then runs 8192 words of a -1 dBFS sine at
 2005/4096 x 10 MHz through the model and the real controller in Icarus. The equalizer reads each channel's
 offset and gain on the first 4096 words and corrects the second 4096, which the FFT measures (an equalizer read
-on the record it corrects would cancel the fs/2 spur exactly). Before equalization the SNDR is 37.1 to 53.9 dB
-and the fs/2 spur -38.2 to -67.7 dBFS, set by the comparators' offsets (-4.0 to 4.1 mV at the input). The
-comparator noise (0.16 to 0.23 mV) and kT/C (0.075 to 0.105 mV) at the input are estimates, from .noise and
-from the array's capacitance. The model's equalized spectrum at ff_hot, the worst corner, is in the datasheet.
+on the record it corrects would cancel the fs/2 spur exactly). Before equalization the SNDR is 41.9 to 50.5 dB
+and the fs/2 spur -53.97 to -43.27 dBFS, set by the comparators' offsets (-4.1 to 0.6 mV at the input). The
+comparator noise (0.22 mV at tt) and kT/C (0.09 mV at tt) at the input are estimates, from .noise and from the
+array's capacitance.
 
-The top bench's post fits the model at its own corner, runs it on the 16 words' sampled inputs with their slopes
-and its noise terms at zero (the transient has none), and prints the worst code difference. Each level lies on a
-piece of the specification's sine at its sampling instant (2.96 to 10.96 V/us, the sign alternating), and that
-instant is the top-plate switch's gate edge less the channel's tracking lag, read from bit 7's bottom plates.
+**One channel beside the other.** Each channel decides while the other tracks, samples, holds and moves its DAC,
+and both share the undecoupled 50 ohm references. The drawn sampler's hold used to rise 3.1 ns after samp fell at
+ss_cold, so its kick on VREFP landed 5 ns before the other channel's bit-2 decision, and the preamplifier's 1.3 ns
+output pole still held it there (1.96 LSB). The sampler's path from samp to hold was re-timed on its extracted
+netlist: hold now rises 1.13 ns after samp at ss_cold (row hold_delay in sampler.toml, at most 1.7 ns). The
+preamplifier's limiting capacitors went from 20 fF to 6.3 fF, a 0.92 ns pole at ss_cold, chosen on the
+crosstalk bench against every event of the other channel: without them the pole passed more of the top plates'
+own late tail (0.20 LSB at ss_cold), and larger ones kept more of the hold. The crosstalk bench converts two
+levels on each channel (228.5 and 255.5 LSB of opposite signs) once alone and once beside the other channel on
+a full-scale input, and parts the error at each decision into an additive disturbance and a change of the
+preamplifier's gain, using the two levels' residues of opposite sign. The design notes hold the candidates and
+their runs.
 
-Each channel now converts one frame that is never read after PD falls, because the top plates float through
-power-down and a first track that recharged them disturbed the other channel's decision (432 for 431 at ss_cold
-in the landed macro). The review's finding on a sine at ss_cold is not repaired: channel 0's hold, 3.5 ns after
-its sampling edge, pulls VREFP down by 54 mV through its 50 ohm while channel 1's DAC settles for its bit-2
-decision, and the comparator's preamplifier, a 2 ns pole at ss_cold, still remembers it at the decision 4.8 ns
-later. The crosstalk bench reads -1.96 LSB there, against 0.25 for its row, which stands in signoff/pending. A
-comparator clock 5 ns later cured it in that bench (0.14 LSB) but made the whole-circuit runs stop or crawl, so
-it was not kept; the design notes hold the probes and the three attempts.
+**Sampling instants.** The top post measures each channel's sampling instant from the run itself: the delay
+before the top-plate gate edge at which the input pins line up with the charge held before the first decision.
+In that run the apertures (CLK pin to instant) were 303 and 300 ps at tt, 414 and 413 ps at ss_cold and 205 and
+208 ps at ff_hot, 108 to 242 ps before the gate's VDD/2 crossing. Each level lies on a piece of the
+specification's sine at its instant (slopes up to 12 V/us) and is designed to lie 0.5 LSB plus its slope times
+50 ps from its decision's threshold. In that run the smallest margin left after a 50 ps instant error was 0.43,
+0.39 and 0.35 LSB, short of 0.5, because the deck's apertures came from runs before the sampling edge was resized
+(signoff/pending). The sine bench's post reads its inputs at instants measured the same way.
 
-The logic bench drives the model, with an ideal converter's parameters, through every code, eight levels at
-and beyond full scale and beside zero, and 192 power-down pulses raised at each of the 12 frame positions and
-released at 16 clock phases. The routed controller (doc/ctrl_layout.png, from `make flow-plot`) is 170 x 170 um
-with its power rings, 9,322 um2 of cells at 52 % utilization. The flow estimates its power at 0.450 mW at the
-typical corner with the tool's default activity, 72 % of it in the flip-flops. This is reported apart from the
-analog power row, which counts VDD and the references.
+Each channel converts one frame that is never read after PD falls, because the top plates float through
+power-down and a first track that recharged them disturbed the other channel's decision. The logic bench drives
+the model, with an ideal converter's parameters, through every code, eight levels at and beyond full scale and
+beside zero, and 192 power-down pulses raised at each of the 12 frame positions and released at 16 clock phases.
+The routed controller (doc/ctrl_layout.png, from `make flow-plot`) is 170 x 170 um with its power rings. The flow
+estimates its power at about 0.45 mW at the typical corner with the tool's default activity, reported apart from
+the analog power row, which counts VDD and the references.
 
 The project's own rows, from the same run:
 
@@ -103,65 +121,49 @@ The project's own rows, from the same run:
 |---|---|---|---|
 | words, samp_in_decisions | 16 words, no samp glitch | 16, 0 | every corner |
 | comp_polarity (decisions at held top-plate CM 0.78 to 0.91 V) | no wrong decision | 0 | every corner |
-| hold_after_switches, hold_before_switches | at least 0 ps | 656, 920 ps | ff_hot |
-| top_plate_first | at least 150 ps | 830 ps | ff_hot (also in sampler.toml's own timing bench) |
-| dac_weights | at most 0.5 LSB | 0.004 LSB | ss_cold |
-| dac_settling | at most 6 ns | 5.06 ns | ss_cold |
-| skew, 3 sigma about the mean of 30 samples | within 20 ps | -18.9 ps (sigma 5.9 ps) | ss_cold |
+| hold_after_switches, hold_before_switches | at least 0 ps | 150, 690 ps | ff_hot |
+| top_plate_first | at least 150 ps | 314 ps | ff_hot (also in sampler.toml's own timing bench) |
+| hold_delay (sampler.toml) | at most 1700 ps | 1125 ps | ss_cold, drawn sampler alone |
+| dac_weights | at most 0.5 LSB | 0.0023 LSB | ss_cold |
+| dac_settling | at most 6 ns | 5.11 ns | ss_cold |
+| skew, 3 sigma about the mean of 30 samples | within 20 ps | -18.6 to +19.0 ps | ss_cold |
 | power_converting | 14 words in the power window | 14 | tt |
 
-The top plates sit at 0.810 to 0.884 V during decisions (top bench, every corner), inside the 0.78 to 0.91 V that the
-comparator bench covers. Each block's shortest bench also ran at twelve crossed corners outside CI
-(doc/crossed-corners.md).
-
-Runs of this work, each a `signoff sim` of one bench on the final circuit unless named otherwise:
-
-| figure | tt | ss_cold | ff_hot | run |
-|---|---|---|---|---|
-| crosstalk (row crosstalk, at most 0.25 LSB) | 0.094 | 1.958 | 0.153 | crosstalk bench, each corner |
-| sndr_nominal (project row, at least 50 dB) | 53.99 | | | model bench at tt without mismatch |
-| sndr, 3 mismatch samples | 53.83 to 54.08 | | | model bench at tt |
-| top bench, moving input: words, code error, wake error, model difference (LSB) | 16, 1, 0, 1 | 16, 2, 0, 2 | 16, 1, 0, 1 | top bench at each corner, final deck (the deck before it, with the inputs ramping beside VDD, gave the same at tt and ff_hot and stopped at 151 ns at ss_cold) |
+The skew row is met with little to spare, and the bench itself carries numerical error: in four of its largest
+samples 5.5 to 7.7 ps of the skew sat on the clock node that both channels share, which a tighter tolerance
+removed at twice the CPU (design notes, signoff/pending).
 
 The four planted faults were each caught in that run: a missing Via1 in the comparator's layout (LVS in
-comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights), one half-unit where bit 2's group of
-four belongs in the cdac (sndr, through the model's fit), and a wake count that ends one edge late in the
-controller (logic_bench). The cdac faults now aim at the project rows dac_weights_typical and sndr_nominal, which
-run once, and the wake-count fault makes the frames start one edge late; in the clean-clone run of commit 8392205
-(which failed on its top bench, see below) all three of twinsar.toml's faults and the comparator's layout fault
-were caught.
+comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights_typical, 2.00 LSB), one half-unit where
+bit 2's group of four belongs in the cdac (sndr_nominal, 46.19 dB), and a wake count that ends one edge late in
+the controller (logic_bench, 8,463 errors).
 
 ## Benches
 
-CPU minutes are those of each run in the same CI run (one thread a run, 8 cores).
+Minutes are each run's wall time in the clean-clone run of commit e2ca7bd (8 cores, eight runs at once, one
+thread each; the crosstalk line also gives commit 8a3e934's), from its folder's file times, so they stand for its CPU time under that load.
 
 | bench | rows | runs | minutes a run |
 |---|---|---|---|
-| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | 28.5, 30.6, 24.2 (tt, ss_cold, ff_hot), each with its post's model fit of about 3 |
-| model | sndr, offset_spur | 9, and 9 for the planted fault | 2.8 to 3.5 (the fits about 2.5 of it) |
-| skew | skew | 30 at ss_cold | 0.6 to 1.3 (25.3 in all) |
-| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 4.8 to 5.2 |
-| comp_offset | comp_offset | 30 at tt | 0.2 to 0.3 (8.1 in all) |
-| dac | dac_weights, dac_settling | 3, and 3 for the planted fault | 1.2 to 1.5 |
-| pd | pd_current | 1 | 2.1 |
-| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.0 (eight threads) |
-| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 0.6 to 1.1 |
-| sampler_timing (sampler.toml) | top_plate_first and the two gaps, drawn sampler alone | 3 | 0.5 to 0.6 |
-| bias | bias_startup | 3 | 0.2 to 0.3 |
-| preamp_noise, logic | preamp_noise; logic_bench, logic_reset | 3; 1 | under 0.1 |
+| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | about 38 each, with its post's model fit |
+| model | sndr, offset_spur, sndr_nominal | 10, and 1 for the planted fault | about 4.5 (its fits printed 4.2 CPU minutes at tt, sample 1) |
+| skew | skew | 30 at ss_cold | 0.9 (27.8 in all) |
+| crosstalk | crosstalk | 3 | 9.0 at reltol=1e-3; the reltol=1e-4 runs of commit 8a3e934 took 23 to 24 minutes each |
+| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 8.1 |
+| comp_offset | comp_offset | 30 at tt | 0.4 (12.4 in all) |
+| dac | dac_weights, dac_weights_typical, dac_settling | 3, and 1 for the planted fault | 2.8 |
+| pd | pd_current | 1 | 4.1 |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 4.5 (eight threads) |
+| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 1.3 |
+| sampler_timing (sampler.toml) | top_plate_first, the two gaps, hold_delay, drawn sampler alone | 3 | under 1 |
+| bias, preamp_noise, logic | bias_startup; preamp_noise; logic_bench, logic_reset | 3; 3; 1 | under 0.5 |
 
-A run's minutes are its wall time in that CI run, from its folder's file times; each simulation is one thread,
-so they stand for its CPU time under CI's load. signoff runs the planted faults after the rows, 13 minutes
-in that run, most of it the model's nine runs for cdac_bit2_unit.
-
-CI time: the landed macro's `.ci/run` took 3001 s on 8 cores and 201 CPU minutes (12078 s, commit e93eb34). The
-bar is now 160 CPU minutes, so that CI lands on a 2-core machine, and the specification's aim is 30 minutes; both
-are missed and stand in signoff/pending. The planted cdac faults now aim at rows that run once, which saves about
-26 CPU minutes, and the crosstalk bench adds three runs. The one clean-clone run of this work (commit 8392205, an
-empty HOME, beside other simulations held at low priority) took 4494 s and 353 CPU minutes and failed: with a
-comparator clock 5 ns after the clock edge, since reverted, its top bench timed out at tt and ff_hot and stopped at
-ss_cold. No clean-clone figure of the final commit was taken in this work. The attempts to shorten the runs are in
-the design notes.
+CI time: the clean clone of commit e2ca7bd took 2589 s and 275 CPU minutes on this 8-core machine with nothing
+else running. The bar is 160 CPU minutes, so that CI lands on a 2-core machine, and the specification's aim is 30
+minutes; both are missed and stand in signoff/pending. The landed macro's clone pinned to two cores took 186
+CPU minutes; the same benches took about 30 % longer each here, and the crosstalk bench now runs both channels at
+two levels each. The clean clone of commit 8a3e934 took 2761 s and 285 CPU minutes (a scratch crosstalk run shared the machine
+for its first 32 minutes); its crosstalk runs at reltol=1e-4 took 23 to 24 minutes each.
 
 ## Running it
 

@@ -16,7 +16,7 @@ twinsar/equalize.py (mean and mean absolute value of each channel, to channel 0'
 We give every figure with its source: the real-number model (fitted from short transistor runs at the same
 corner), transistors from the schematic, or the extracted layout of the drawn cells (the sampler and the
 comparator, capacitance only). Unless a line names another run, figures are from `.ci/run` on a clean clone of
-commit e93eb34 with an empty HOME (2026-12-20).
+commit 8a3e934 with an empty HOME (2026-12-21), which ended SIGNOFF PASS on every configuration.
 
 ## Pins
 
@@ -58,47 +58,47 @@ references and the inputs' common mode together over 200 ns and release PD 100 n
 
 Min and max are over the three corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -40 C, resistors and capacitors at
 their worst) and ff_hot (ff, 1.32 V, 85 C, at their best); typ is tt. The model's rows take three fixed-seed
-mismatch samples at each corner.
+mismatch samples at each corner, and their typ is the median of the three at tt.
 
 | parameter | condition | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
 | resolution | | | 9 | | bit | design |
 | sample rate, both channels together | CLK 60 MHz | | 10 | | MS/s | design |
 | conversion, each channel | | | 12 | | cycles | design |
-| SNDR after equalization | -1 dBFS at 2005/4096 x 10 MHz (4.895 MHz) | 53.56 | 53.97 | 54.18 | dB | model, 9 runs |
-| ENOB after equalization | same | 8.60 | 8.67 | 8.71 | bit | model |
-| SFDR after equalization | same | 73.1 | 75.8 | 78.0 | dB | model |
-| THD | same | -80.9 | -75.7 | -72.3 | dBc | model |
-| fs/2 offset spur after equalization | same | -117.4 | | -82.9 | dBFS | model |
-| SNDR before equalization | same | 37.1 | | 53.9 | dB | model |
-| sampled THD, one channel loaded by its cdac | 64 samples at 63/128 x 10 MHz | -84.2 | -84.1 | -78.7 | dBc | extracted sampler and comparator |
+| SNDR after equalization | -1 dBFS at 2005/4096 x 10 MHz (4.895 MHz) | 53.29 | 53.62 | 54.04 | dB | model, 9 runs |
+| ENOB after equalization | same | 8.56 | 8.62 | 8.69 | bit | model |
+| SFDR after equalization | same | 72.7 | 76.4 | 76.7 | dB | model |
+| THD | same | -79.9 | -75.6 | -70.2 | dBc | model |
+| fs/2 offset spur after equalization | same | -101.8 | | -84.0 | dBFS | model |
+| SNDR before equalization | same | 41.9 | | 50.5 | dB | model |
+| sampled THD, one channel loaded by its cdac | 64 samples at 63/128 x 10 MHz | -83.4 | -83.3 | -77.5 | dBc | extracted sampler and comparator |
 | top-plate gain a, Ctotal / (Ctotal + Cparasitic) | | 0.844 | 0.864 | 0.884 | | extracted sampler and comparator |
-| comparator decision time, clock edge to SR output | 0.8 mV, held top-plate CM 0.78 to 0.91 V | 0.33 | 0.47 | 0.94 | ns | extracted comparator |
-| comparator offset, sigma | 30 mismatch samples at tt | | 2.22 | | mV | extracted comparator |
-| comparator offset at the macro input | 9 model fits | -4.0 | | 4.1 | mV | model fit, extracted comparator |
-| preamplifier noise at its input, an estimate | .noise, latch in reset | 0.147 | 0.170 | 0.189 | mV rms | extracted comparator |
-| DAC weight error | every up and dn control, against the array's full scale | | 0.0006 | 0.004 | LSB | schematic cdac, extracted load |
-| DAC settling to 0.25 LSB | slowest control | 2.40 | 4.16 | 5.06 | ns | schematic cdac, extracted load |
-| channel skew | 30 mismatch samples at ss_cold | -18.9 (mean - 3 sigma) | -1.2 (mean) | 16.5 (mean + 3 sigma) | ps | extracted sampler |
-| code error, 16 stepped conversions | whole circuit | 0 | 0 | 1 | LSB | whole circuit |
-| first word after PD release, from its steady code | 60 cycles after PD falls | 0 | 0 | 1 | LSB | whole circuit |
-| model against the whole circuit | the 16 stepped conversions | 0 | 0 | 1 | LSB | model and whole circuit |
-| analog power, VDD and references | converting, 10 MS/s | | 0.131 | | mW | whole circuit |
+| comparator decision time, clock edge to SR output | 0.8 mV, held top-plate CM 0.78 to 0.91 V | 0.34 | 0.48 | 0.95 | ns | extracted comparator |
+| comparator offset, sigma | 30 mismatch samples at tt | | 2.27 | | mV | extracted comparator |
+| comparator offset at the macro input | 9 model fits | -4.1 | | 0.6 | mV | model fit, extracted comparator |
+| preamplifier noise at its input, an estimate | .noise, latch in reset | 0.175 | 0.200 | 0.220 | mV rms | extracted comparator |
+| DAC weight error | every up and dn control, against the array's full scale | | 0.0009 | 0.0023 | LSB | schematic cdac, extracted load |
+| DAC settling to 0.25 LSB | slowest control | 2.21 | 3.29 | 5.11 | ns | schematic cdac, extracted load |
+| channel skew | 30 mismatch samples at ss_cold | -18.6 (mean - 3 sigma) | 0.2 (mean) | 19.0 (mean + 3 sigma) | ps | extracted sampler, a bench with up to 8 ps of numerical error a sample |
+| code error, 16 stepped conversions | whole circuit | 1 | 1 | 1 | LSB | whole circuit |
+| first word after PD release, from its steady code | 60 cycles after PD falls | 0 | 0 | 0 | LSB | whole circuit |
+| model against the whole circuit | the 16 stepped conversions | 1 | 1 | 1 | LSB | model and whole circuit |
+| other channel's disturbance at a decision, additive part | crosstalk bench, both channels, 228.5 and 255.5 LSB | | 0.111 | 0.111 | LSB | whole circuit |
+| analog power, VDD and references | converting, 10 MS/s | | 0.132 | | mW | whole circuit |
 | controller power, an estimate | the tool's default activity | | 0.45 | | mW | routed controller |
-| power-down supply current | CLK running | | | 1.91 | uA | macro, at ff_hot |
-| bias settling to 1 % | from VDD final and from PD falling | 56.0 | 61.7 | 69.0 | ns | schematic |
-| controller setup and hold slack | slow and fast Liberty corners, 5 % derate | 0.087 (hold) | | 1.057 (setup) | ns | routed controller |
+| power-down supply current | CLK running | | | 2.02 | uA | macro, at ff_hot |
+| bias settling to 1 % | from VDD final and from PD falling | 55.6 | 61.2 | 68.4 | ns | schematic |
+| controller setup and hold slack | slow and fast Liberty corners, 5 % derate | 0.080 (hold) | | 0.925 (setup) | ns | routed controller |
 
-The figures are those of the landed macro's clean-clone CI run (commit e93eb34). There, at ss_cold, the first word
-after PD release read one code above its steady code (432 against 431); each channel now converts one unread frame
-after release, which makes the first read frame a steady one (design notes).
-
-**Known limitation.** At ss_cold channel 0's hold, 3.5 ns after its sampling edge, disturbs the 50 ohm references
-while channel 1 settles for its bit-2 decision, and the comparator's preamplifier still remembers it at the
-decision: -1.96 LSB at the input in the crosstalk bench (0.094 LSB at tt, 0.153 at ff_hot), against the 0.25 LSB
-that the project allows. Near fs/2 this makes channel 1 read up to 2 LSB too large in magnitude above about
-230 mV, which the model, fitted on single-channel runs, does not show. The repair is open (README). The power-down
-current is judged at ff_hot alone, where leakage is highest, and the analog power at tt alone.
+**One channel beside the other.** Each channel decides while the other channel tracks, samples, holds and
+moves its DAC, through the shared 50 ohm references. The sampler's hold rises 1.13 ns after its sampling edge at
+ss_cold, and the comparator's preamplifier forgets that kick within the 7 ns before the other channel's next
+decision: the additive disturbance is at most 0.111 LSB at any decision in the crosstalk bench, against 0.25 LSB.
+Before that repair the same bench read 1.96 LSB at ss_cold, and a sine near Nyquist through the whole circuit
+gave 49.6 dB against 55.3 dB for an ideal quantizer of its own samples, below the model's 54 dB. That sine has
+not been run again on the mended circuit, so the model's SNDR at ss_cold is not yet confirmed on the
+transistors. The power-down current is judged at ff_hot alone, where leakage is highest, and the analog power at
+tt alone.
 Each row is the one of the same name in the README's results table, with the same limit.
 
 ## Frame timing
@@ -138,12 +138,12 @@ decision, so its SNDR is the sum of all of them, the distortion and the DAC's st
 | item | plan, mV rms | measured, mV rms | from |
 |---|---|---|---|
 | quantization | 0.451 | 0.451 | LSB / sqrt(12) |
-| comparator noise | 0.315 | 0.156 to 0.227 | model bench, .noise estimate over a at each corner |
-| sampler distortion | 0.25 (-60 dBc) | 0.029 (-78.7 dBc at ss_cold) | sampler bench on the extracted sampler |
-| references, settling and capacitor mismatch | 0.20 and 0.10 | DAC step errors of 0.04 to 0.18 LSB | model fits, every up and dn step read near balance |
-| kT/C | 0.09 | 0.075 to 0.105 | model bench, array capacitance over a, an estimate |
-| skew | 0.08 (20 ps) | 0.025 (6.4 ps, worst model fit) | model fit; the skew bench's 3 sigma is 18.9 ps |
-| all of them | 0.655 (51.7 dB) | 0.529 (53.56 dB) | model, ff_hot sample 1, the worst run |
+| comparator noise | 0.315 | 0.184 to 0.268 | model bench, .noise estimate over a at each corner |
+| sampler distortion | 0.25 (-60 dBc) | 0.034 (-77.5 dBc at ss_cold) | sampler bench on the extracted sampler |
+| references, settling and capacitor mismatch | 0.20 and 0.10 | DAC step errors of 0.05 to 0.17 LSB | model fits, every up and dn step read near balance |
+| kT/C | 0.09 | 0.076 to 0.105 | model bench, array capacitance over a, an estimate |
+| skew | 0.08 (20 ps) | 0.023 (5.9 ps, worst model fit) | model fit; the skew bench's 3 sigma is 19.0 ps |
+| all of them | 0.655 (51.7 dB) | 0.546 (53.29 dB) | model, ff_hot sample 1, the worst run |
 
 The skew of a fit is one sample's, while the skew bench gives the spread over 30 samples. A skew of 20 ps would
 add 0.078 mV rms, so the worst corner would still keep about 3 dB of margin.

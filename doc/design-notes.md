@@ -589,6 +589,23 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   LSB whole at its two victims, 0.27 % of gain and -0.017 LSB additive.
   Runs: crosstalk at tt, ss_cold and ff_hot, `signoff sim`, on the merged drawn sampler (build/h3/xt_CORNER)
   and on the merged sampler and comparator (build/h3/xtc_CORNER).
+- **The crosstalk bench stopped at ff_hot in the clean-clone CI run.** With the sampling edge resized for skew and
+  the 6.3 fF limiting capacitors, the bench as CI runs it (reltol=1e-3) stopped with 'timestep too small' at
+  921 ns at ff_hot, 0.3 ns after rising edge 33 while channel 1 decided its bit 2, naming track0 as the three
+  earlier stops did; tt and ss_cold ran through (0.151 and 0.109 LSB). It now runs at reltol=1e-4, which the
+  pole study had used to carry the same stops through and which known.md names for SG13G2 stops; the stiff event at
+  regeneration is still not found. At reltol=1e-4 the bench read 0.111, 0.069 and 0.038 LSB at tt, ss_cold and
+  ff_hot, against 0.151 and 0.109 at 1e-3 at tt and ss_cold, so at 1e-3 the figure itself carried up to 0.04 LSB of
+  numerical error; each run took 23 to 24 minutes against 9. Runs: `.ci/run` on a clean clone of commit e2ca7bd
+  (2589 s, 275 CPU minutes, twinsar.toml failed on that item alone); the clean clone of commit 8a3e934.
+- **The top bench's levels lost margin to the resized sampling edge.** In the clean-clone run of commit e2ca7bd the
+  measured apertures were 303, 414 and 205 to 208 ps at tt, ss_cold and ff_hot, 13 to 23 ps earlier than the runs
+  the deck's values came from: the narrower gtop driver crosses VDD/2 later, so the instant lies further before
+  the gate edge (242 against 228 ps at ss_cold). The inputs at their instants lay 0.10 to 0.15 LSB from their
+  levels, and the smallest margin left after a 50 ps instant error was 0.43, 0.39 and 0.35 LSB against the 0.5 the
+  levels are designed for; every row was met (code error 1, model difference 1 LSB at every corner). Open in
+  signoff/pending (top_level_margin): the deck's apertures want these values, and the levels a margin above the
+  pins' residual error near a sine piece's peak.
 - **CI time.** The planted cdac faults now aim at rows that run once: sndr_nominal, the model's SNDR at tt
   without mismatch (46.16 dB with the fault, 53.98 dB without), and dac_weights_typical (2.00 LSB with the
   fault). Tried and not kept: shorter slots in the fit's front deck (197 against 183 CPU s, the steps moved
