@@ -9,7 +9,7 @@ xmn_tail tail vbn vss vss sg13_lv_nmos w=28.8u l=0.3u ng=8 as=6.55p ad=5.47p ps=
 xmn_inp pre_n inp tail vss sg13_lv_nmos w=12u l=0.7u ng=4 as=2.28p ad=2.28p ps=13.5u pd=13.5u ; W*L 8.4 um2 for offset, gm/Id about 25 at ss_cold
 xmn_inn pre_p inn tail vss sg13_lv_nmos w=12u l=0.7u ng=4 as=2.28p ad=2.28p ps=13.5u pd=13.5u ; matched to xmn_inp
 xmn_dummy tail vss tail vss sg13_lv_nmos w=6u l=0.7u ng=2 as=2.04p ad=2.04p ps=8.2u pd=8.2u ; end fingers of the pair row, shorted
-xc_limn pre_n vss cap_cmim w=2u l=2u ; 6.3 fF: least crosstalk at the worst corner of 0, 6.3 and 8.3 fF (0.13 LSB, tt)
+xc_limn pre_n vss cap_cmim w=2u l=2u ; 6.3 fF: least crosstalk at the worst corner of 0, 6.3 and 8.3 fF (0.13 LSB at tt, bench at reltol 1e-3)
 xc_limp pre_p vss cap_cmim w=2u l=2u ; matched to xc_limn
 * loads drawn as four series segments each, interdigitated B A A B A B B A; 35 ohm of head resistance a segment
 xr_loadn1 vdd loadn1 vss rppd w=1u l=28.3u b=0 ; 4 x 7.4 kohm, 29.6 kohm in all: gain 5.3 with the pair's 80 kohm ro

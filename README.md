@@ -90,9 +90,10 @@ and both share the undecoupled 50 ohm references. The drawn sampler's hold used 
 ss_cold, so its kick on VREFP landed 5 ns before the other channel's bit-2 decision, and the preamplifier's 1.3 ns
 output pole still held it there (1.96 LSB). The sampler's path from samp to hold was re-timed on its extracted
 netlist: hold now rises 1.13 ns after samp at ss_cold (row hold_delay in sampler.toml, at most 1.7 ns). The
-preamplifier's limiting capacitors went from 20 fF to 6.3 fF, a 0.92 ns pole at ss_cold, chosen on the
-crosstalk bench against every event of the other channel: without them the pole passed more of the top plates'
-own late tail (0.20 LSB at ss_cold), and larger ones kept more of the hold. The crosstalk bench converts two
+preamplifier's limiting capacitors went from 20 fF to 6.3 fF, a 0.92 ns pole at ss_cold (a scratch ac deck on
+the extracted comparator), chosen on the crosstalk bench against every event of the other channel: without them
+the pole passed more of the top plates' own late tail (0.20 LSB at ss_cold), and larger ones kept more of the
+hold (the bench's runs at reltol=1e-3, design notes). The crosstalk bench converts two
 levels on each channel (228.5 and 255.5 LSB of opposite signs) once alone and once beside the other channel on
 a full-scale input, and parts the error at each decision into an additive disturbance and a change of the
 preamplifier's gain, using the two levels' residues of opposite sign. The design notes hold the candidates and
