@@ -13,11 +13,12 @@ twinsar whole circuit at one corner: wake-up, 16 stepped conversions, analog pow
 * at which the input pins line up with the charge held on the top plates before the first decision. It prints
 * the apertures (CLK pin's falling edge to that instant) and each level's margin there. The pins lag the source by
 * its 50 ohm into the tracking channel's switches and plates, so the source is delayed by the aperture less that
-* lag, and each level passes through its value at the pins at the instant. Values at tt, ss_cold and ff_hot:
-* apertures 316.5, 436.1 and 218.5 ps measured on the drawn sampler and comparator, less the 8, 8 and 10 ps by
-* which the wider sampling-edge drivers since moved the top-plate gate edge (skew bench, nominal); lags 75, 82
-* and 65 ps (the levels against the pins at the measured instants). The corner's supply tells the corners apart.
-.param aperture = {vdd < 1.14 ? 347e-12 : (vdd > 1.26 ? 143e-12 : 234e-12)}
+* lag, and each level passes through its value at the pins at the instant. Values at tt, ss_cold and ff_hot: 221,
+* 327 and 131 ps. In the clean-clone CI run of commit 8a3e934 (234, 347 and 143 ps here) each word's input at its
+* channel's measured instant lay off its level by its slope times -13.1, -20.3 and -11.8 ps (fitted over the 16
+* words, at most 0.013 LSB left): the apertures measured there (303/300, 414/413 and 205/208 ps for channel 0/1)
+* were earlier than those of the runs that the values came from. The corner's supply tells the corners apart.
+.param aperture = {vdd < 1.14 ? 327e-12 : (vdd > 1.26 ? 131e-12 : 221e-12)}
 .include benches/levels.inc
 .include benches/top_input.inc
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from twinsar.levels import (BEFORE, HALF, INPUT_RISE, LEVELS, LSB, PD_RELEASE, SINE_AMPLITUDE, SINE_FREQUENCY, SUPPLY_RAMP,
-                            include_text, input_text, ideal_sar, input_points, margin, piece, required_margin, residue,
+                            include_text, input_text, PLACEMENT_LSB, ideal_sar, input_points, margin, piece, required_margin, residue,
                             sampling_edge, slope)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -85,7 +85,7 @@ def test_first_level_recurs_later(channel):
 
 def test_every_level_keeps_its_margin_at_its_slope():
     for number, (x, bit, _) in enumerate(LEVELS):
-        assert abs(residue(x, bit)) >= required_margin(slope(number)) - 1e-9, f"level {number}"
+        assert abs(residue(x, bit)) >= required_margin(slope(number)) + PLACEMENT_LSB - 1e-9, f"level {number}"
         assert abs(residue(x, bit)) < 1, f"level {number}: its decision is no longer near balance"
 
 

@@ -13,27 +13,32 @@ LSB = FULL_SCALE / 2**BITS
 # Differential input in LSB from mid scale (x), conversion l on channel l % 2, and the decision (bit) that it
 # puts near its threshold, so that a weight or offset error of a few LSB moves a code. That decision's residue is
 # at least MARGIN_LSB plus the input's move in INSTANT_ERROR at its slope, so that a sampling instant known to
-# that error still gives the level's bit. Levels 0 and 1 recur as 14 and 15 for the wake-up error. Conversion
-# l's bit 5 is decided on the rising edge that starts conversion l + 1 on the other channel.
+# that error still gives the level's bit. Each level lies PLACEMENT_LSB beyond that, for what the deck does not
+# know of its instant: with the apertures' timing error taken out, the inputs at the measured instants lay within
+# 0.013 LSB of their levels in the top bench's runs at tt, ss_cold and ff_hot of the clean-clone CI run of commit
+# 8a3e934, and the two channels' apertures differ by up to 3.5 ps (0.025 LSB at the steepest slope). Levels 0 and
+# 1 recur as 14 and 15 for the wake-up error. Conversion l's bit 5 is decided on the rising edge that starts
+# conversion l + 1 on the other channel.
 MARGIN_LSB = 0.5
+PLACEMENT_LSB = 0.05
 INSTANT_ERROR = 50e-12
 LEVELS = [
-    (175.25, 4, "wake-up level of channel 0"),
-    (-175.25, 4, "wake-up level of channel 1"),
-    (-248.6, 3, "code 7, so its DAC returns to mid from near the bottom on edge 0 of conversion 4"),
-    (96.85, 5, "bit 5 while channel 0 starts conversion 4"),
-    (-127.2, 7, "127/128 transition"),
-    (247.35, 3, "code 503, so its DAC returns to mid from near the top on edge 0 of conversion 7"),
-    (-96.85, 5, "bit 5 while channel 1 starts conversion 7"),
-    (-0.9, 8, "255/256 transition from below"),
-    (0.9, 8, "255/256 transition from above"),
-    (128.8, 7, "383/384 transition"),
-    (63.15, 6, "bit 6 near balance"),
-    (-63.15, 6, "bit 6 near balance"),
-    (245.35, 1, "bit 2 at 1.35 LSB, bit 1 near balance"),
-    (-245.35, 1, "bit 2 at 1.35 LSB, bit 1 near balance"),
-    (175.25, 4, "level 0 again on channel 0"),
-    (-175.25, 4, "level 1 again on channel 1"),
+    (175.2, 4, "wake-up level of channel 0"),
+    (-175.2, 4, "wake-up level of channel 1"),
+    (-248.65, 3, "code 7, so its DAC returns to mid from near the bottom on edge 0 of conversion 4"),
+    (96.9, 5, "bit 5 while channel 0 starts conversion 4"),
+    (-127.15, 7, "127/128 transition"),
+    (247.3, 3, "code 503, so its DAC returns to mid from near the top on edge 0 of conversion 7"),
+    (-96.9, 5, "bit 5 while channel 1 starts conversion 7"),
+    (-0.95, 8, "255/256 transition from below"),
+    (0.95, 8, "255/256 transition from above"),
+    (128.85, 7, "383/384 transition"),
+    (63.1, 6, "bit 6 near balance"),
+    (-63.1, 6, "bit 6 near balance"),
+    (245.3, 1, "bit 2 at 1.3 LSB, bit 1 near balance"),
+    (-245.3, 1, "bit 2 at 1.3 LSB, bit 1 near balance"),
+    (175.2, 4, "level 0 again on channel 0"),
+    (-175.2, 4, "level 1 again on channel 1"),
 ]
 
 

@@ -206,10 +206,13 @@ def shifted(table, words, lags):
     return moved
 
 
-def local_slope(time, wave, when, span=0.5e-9):
-    """Slope of a wave at `when`, from its values span before and after."""
-    before, after = np.interp([when - span, when + span], time, wave)
-    return float((after - before) / (2 * span))
+def local_slope(time, wave, when, span=1e-9):
+    """Slope of the input pins at a sampling instant `when`, over the span before it, while the channel still
+    tracks: from the instant on, the sampler's own switching kicks the pins through the source's 50 ohm, and that
+    kick moves with the instant. In the clean-clone run of commit 8a3e934 a slope read 0.5 ns either side of the
+    instant gave +7.9 V/us at ff_hot where the input's own was +2.9 (level 2), and the nanosecond before gave +2.7."""
+    before, after = np.interp([when - span, when], time, wave)
+    return float((after - before) / span)
 
 
 def ideal_code(vin):

@@ -613,3 +613,17 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   a 1 ns maximum step in the skew bench (20 % faster, but five samples' skew moved by up to 13 ps).
   Runs: model at tt on the patched and clean copies; the dac bench at tt on the patched copy; the skew bench
   at ss_cold, five samples each way.
+- **The top bench's levels lost margin to the resized sampling edge (mended).** Two causes. First, each word's
+  input at its channel's measured instant lay off its level by its slope times -13.1, -20.3 and -11.8 ps at tt,
+  ss_cold and ff_hot in the clean-clone run of commit 8a3e934 (a fit over the 16 words, a timing term, a gain and an
+  offset, left at most 0.013 LSB): the deck's apertures were that much late, so the deck now delays its input by
+  221, 327 and 131 ps against 234, 347 and 143. Second, the slope that the post charged against the margin was the
+  pins' own 0.5 ns either side of the instant, which carries the sampler's kick at the instant through the source's
+  50 ohm: +7.9 V/us at ff_hot for level 2, whose input moves at +2.9 (the nanosecond before the instant gives +2.7).
+  That kick moves with the instant, so it is no part of an instant error; the slope is now read over the nanosecond
+  before the instant, while the channel tracks. The levels also moved 0.05 LSB further from their thresholds
+  (PLACEMENT_LSB in twinsar/levels.py) for the channels' 3.5 ps apart and what the fit left; no code changed. The
+  top bench at tt, ss_cold and ff_hot then read margins of at least 0.648, 0.638 and 0.634 LSB and 0.550, 0.551 and
+  0.540 LSB after a 50 ps instant error (against 0.5), apertures 303/300, 414/413 and 205/208 ps, code error 1,
+  wake error 0 and model difference 1 LSB at every corner. Run: `signoff sim signoff/twinsar.toml top --corner
+  tt,ss_cold,ff_hot -j 3` on the working copy of this change (build/x/top3).
