@@ -103,10 +103,12 @@ their runs.
 before the top-plate gate edge at which the input pins line up with the charge held before the first decision.
 In that run the apertures (CLK pin to instant) were 303 and 300 ps at tt, 414 and 413 ps at ss_cold and 205 and
 208 ps at ff_hot, 108 to 242 ps before the gate's VDD/2 crossing. Each level lies on a piece of the
-specification's sine at its instant (slopes up to 12 V/us) and is designed to lie 0.5 LSB plus its slope times
-50 ps from its decision's threshold. In that run the smallest margin left after a 50 ps instant error was 0.43,
-0.39 and 0.35 LSB, short of 0.5, because the deck's apertures came from runs before the sampling edge was resized
-(signoff/pending). The sine bench's post reads its inputs at instants measured the same way.
+specification's sine at its instant (slopes up to 11 V/us) and is placed 0.05 LSB beyond 0.5 LSB plus its slope
+times 50 ps from its decision's threshold; the slope is the pins' over the nanosecond before the instant, while
+the channel tracks. The deck delays its input by 221, 327 and 131 ps at tt, ss_cold and ff_hot, taken from that
+run's timing error. With those values the smallest margin left after a 50 ps instant error was 0.550, 0.551 and
+0.540 LSB (`signoff sim` of the top bench at the three corners on commit 8f78f06, design notes). The sine
+bench's post reads its inputs at instants measured the same way.
 
 Each channel converts one frame that is never read after PD falls, because the top plates float through
 power-down and a first track that recharged them disturbed the other channel's decision. The logic bench drives

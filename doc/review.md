@@ -37,7 +37,7 @@ from U1 on from the clean clone of commit 8a3e934 (2026-12-21, SIGNOFF PASS on e
 | V1 | CI does not land on a 2-core machine | `.ci/run` prints its wall and CPU time | open: the clean clones of commits e2ca7bd and 8a3e934 took 2589 s and 275 CPU minutes, and 2761 s and 285 CPU minutes, on 8 cores, against the bar of 160 (signoff/pending); no two-core figure was taken in this work |
 | W1 | sndr at ss_cold shown as met while the transistors disagreed there | README and datasheet; crosstalk row; `make sine` at ss_cold | open until the sine is rerun: the crosstalk row is met at every corner, and the README and datasheet say that the model's sndr at ss_cold is not yet confirmed on the transistors |
 | W2 | the crosstalk bench judged one channel at one level and read a gain change as error | crosstalk bench: both channels, 228.5 and 255.5 LSB, the additive part parted from the gain change at bits 4, 3, 1 and 0; `make sine` rows | closed for the bench: the row judges the additive part of both channels (worst 0.111 LSB, gain changes under 2 %); the sine rows in runs/outside.toml are the next work |
-| W3 | sampling instants were estimates | top post measures each channel's instant from the charge it holds; the deck's apertures from those runs; levels placed 0.5 LSB plus slope x 50 ps from their thresholds; the sine post reads at the same instants | partly closed: instants measured in every top run (apertures 300 to 414 ps, 108 to 242 ps before the gate edge), model_match_corners met at every corner; the margin left after a 50 ps instant error is 0.43, 0.39 and 0.35 LSB against 0.5, because the deck's apertures predate the sampling edge's resizing (signoff/pending, top_level_margin) |
+| W3 | sampling instants were estimates | top post measures each channel's instant from the charge it holds; the deck's apertures from those runs; levels placed 0.5 LSB plus slope x 50 ps from their thresholds; the sine post reads at the same instants | closed: instants measured in every top run (apertures 300 to 414 ps, 108 to 243 ps before the gate edge); the deck's input delays come from the measured timing error (221, 327 and 131 ps), the slope is read while the channel tracks, and the levels lie 0.05 LSB further out; the margin left after a 50 ps instant error is 0.550, 0.551 and 0.540 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner on commit 8f78f06); model_match_corners met at every corner |
 | W4 | PD never raised in the wake states | logic bench from edge 3 to 71; `make pd-pulse` at three corners | open: the next work |
 | W5 | U7 parked with its levers untried; model_match_corners parked | the two levers tried on the drawn cells; the rows met again | closed: both levers tried (hold edge 3.1 to 1.13 ns, preamplifier pole 1.30 to 0.92 ns at ss_cold, four capacitor values compared); crosstalk and model_match_corners met at every corner and out of signoff/pending |
 | W6 | the drawn sampler's hold rose 3.10 ns after samp at ss_cold | sampler_timing's hold_delay row in sampler.toml; crosstalk row | closed: hold_delay 1125 ps at ss_cold (limit 1700), every gap kept (top_plate_first 314 ps, hold after the switches 150 ps, before them 690 ps at ff_hot); the pole's choice and its runs in the design notes |
