@@ -1,73 +1,26 @@
 twinsar channel-to-channel skew: both channels' top-plate switch gate edges, six cycles apart
 
-* The clock buffer, both channels' clock gates, samplers and comparators, and the bias cell. track comes from
-* a source through 1 kohm, timed as the controller times it. Edges are counted from 0 at tclk/4: PD falls just
-* before edge 2, channel 0's frame starts at edge 3 and samples on falling edge 5.5, channel 1's starts at edge
-* 9 and samples on falling edge 11.5. VDD ramps in 20 ns: a 10 ns ramp stopped a mismatch sample with 'timestep
-* too small' on vdd.
-* The comparators stay in reset. In the macro each sampling edge meets the other channel's comparator clock
-* alike, so that load cancels in the skew; here a comparator clocked on a zero residue only stopped two
-* mismatch samples with 'timestep too small' while it regenerated.
+* The clock path alone, as the macro wires it: the clock buffer, both channels' clock gates and both samplers
+* (the drawn sampler runs from its extraction), with the loads that the path sees. The row times the sampling
+* edge from CLK through clk_int, samp, sampb and track to gtop; each channel's gtop edge is measured, and the
+* skew is channel 1's edge less channel 0's less six clock periods.
+* The clock-path instances come first, so that each sample's mismatch draws on the path do not depend on the
+* loads placed after them.
+* The bench starts from its operating point with VDD up and PD low: the clock buffer's enable latch, both clock
+* gates' latches (transparent while CLK is low) and the samplers' hold logic each have one DC solution there,
+* so no supply ramp and no power-down phase are needed. Edges are counted from 0 at tclk/4. Channel 0 tracks
+* from edge 0 and samples on falling edge 1.5; channel 1, six cycles later as in the macro, tracks from edge 6
+* and samples on falling edge 7.5, on the same clk_int node. One cycle of tracking in place of the macro's two:
+* the sampler settles within about 2 ns of samp rising (hold delay 1.1 ns at ss_cold, tau 0.3 ns).
 .param tclk = {1/60e6}
 .func edge(n) {tclk/4 + n*tclk + 0.3n}
-.param t_end = {tclk/4 + 11.5*tclk + 2n}
+.param t_end = {tclk/4 + 7.5*tclk + 2n}
 
-* CDAC ARRAY
-* The cdac's array lumped a bottom-plate net, with its top-plate wire estimates and its first hold inverter
-.subckt cdac_array topp topn
-+ bplp8 bplp7 bplp6 bplp5 bplp4 bplp3 bplp2 bplp1 bplp0 bphp8 bphp7 bphp6 bphp5 bphp4 bphp3 bphp2 bphp1 bphp0
-+ bpln8 bpln7 bpln6 bpln5 bpln4 bpln3 bpln2 bpln1 bpln0 bphn8 bphn7 bphn6 bphn5 bphn4 bphn3 bphn2 bphn1 bphn0
-+ hold vdd vss
-xcbplp8 topp bplp8 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbplp7 topp bplp7 cap_cmim w=1.2u l=153.6u ; 128 half-units
-xcbplp6 topp bplp6 cap_cmim w=1.2u l=76.8u ; 64 half-units
-xcbplp5 topp bplp5 cap_cmim w=1.2u l=38.4u ; 32 half-units
-xcbplp4 topp bplp4 cap_cmim w=1.2u l=19.2u ; 16 half-units
-xcbplp3 topp bplp3 cap_cmim w=1.2u l=9.6u ; 8 half-units
-xcbplp2 topp bplp2 cap_cmim w=1.2u l=4.8u ; 4 half-units
-xcbplp1 topp bplp1 cap_cmim w=1.2u l=2.4u ; 2 half-units
-xcbplp0 topp bplp0 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbphp8 topp bphp8 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbphp7 topp bphp7 cap_cmim w=1.2u l=153.6u ; 128 half-units
-xcbphp6 topp bphp6 cap_cmim w=1.2u l=76.8u ; 64 half-units
-xcbphp5 topp bphp5 cap_cmim w=1.2u l=38.4u ; 32 half-units
-xcbphp4 topp bphp4 cap_cmim w=1.2u l=19.2u ; 16 half-units
-xcbphp3 topp bphp3 cap_cmim w=1.2u l=9.6u ; 8 half-units
-xcbphp2 topp bphp2 cap_cmim w=1.2u l=4.8u ; 4 half-units
-xcbphp1 topp bphp1 cap_cmim w=1.2u l=2.4u ; 2 half-units
-xcbphp0 topp bphp0 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbpln8 topn bpln8 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbpln7 topn bpln7 cap_cmim w=1.2u l=153.6u ; 128 half-units
-xcbpln6 topn bpln6 cap_cmim w=1.2u l=76.8u ; 64 half-units
-xcbpln5 topn bpln5 cap_cmim w=1.2u l=38.4u ; 32 half-units
-xcbpln4 topn bpln4 cap_cmim w=1.2u l=19.2u ; 16 half-units
-xcbpln3 topn bpln3 cap_cmim w=1.2u l=9.6u ; 8 half-units
-xcbpln2 topn bpln2 cap_cmim w=1.2u l=4.8u ; 4 half-units
-xcbpln1 topn bpln1 cap_cmim w=1.2u l=2.4u ; 2 half-units
-xcbpln0 topn bpln0 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbphn8 topn bphn8 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-xcbphn7 topn bphn7 cap_cmim w=1.2u l=153.6u ; 128 half-units
-xcbphn6 topn bphn6 cap_cmim w=1.2u l=76.8u ; 64 half-units
-xcbphn5 topn bphn5 cap_cmim w=1.2u l=38.4u ; 32 half-units
-xcbphn4 topn bphn4 cap_cmim w=1.2u l=19.2u ; 16 half-units
-xcbphn3 topn bphn3 cap_cmim w=1.2u l=9.6u ; 8 half-units
-xcbphn2 topn bphn2 cap_cmim w=1.2u l=4.8u ; 4 half-units
-xcbphn1 topn bphn1 cap_cmim w=1.2u l=2.4u ; 2 half-units
-xcbphn0 topn bphn0 cap_cmim w=1.2u l=1.2u ; 1 half-unit
-cwiretopp topp vss 50f
-cwiretopn topn vss 50f
-xmphold1 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the cdac's
-xmnhold1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the cdac's
-.ends cdac_array
-
-* SUPPLY AND REFERENCES
-* The references ramp with VDD and stay below it.
-vsupply vdd_src 0 pwl(0 0 20n {vdd})
+* SUPPLY AND REFERENCE
+vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 1
-vvrefp vrefp_src 0 pwl(0 0 20n {vrefp})
+vvrefp vrefp_src 0 {vrefp}
 rvrefp vrefp_src vrefp 50
-vvrefn vrefn_src 0 pwl(0 0 20n {vrefn})
-rvrefn vrefn_src vrefn 50
 
 * INPUT
 vinp vinp_src 0 {vcm}
@@ -78,62 +31,127 @@ rvinn vinn_src vinn 50
 * CLOCK AND POWER-DOWN
 vclk clk_src 0 pulse(0 {vdd} {tclk/4} 200p 200p {tclk/2-200p} {tclk})
 rclk clk_src clk 50
-vpd pd_src 0 pwl(0 0 20n {vdd} {edge(2)-4.5n} {vdd} {edge(2)-4.3n} 0)
-rpd pd_src pd 50
+vpd pd 0 0
 
 * CONTROLLER OUTPUTS
-vtrack0 track0_src 0 pwl(0 0 {edge(3)} 0 {edge(3)+150p} {vdd} {edge(5)} {vdd} {edge(5)+150p} 0)
+vtrack0 track0_src 0 pwl(0 0 {edge(0)} 0 {edge(0)+150p} {vdd} {edge(1)} {vdd} {edge(1)+150p} 0)
 rtrack0 track0_src track0 1k
-vtrack1 track1_src 0 pwl(0 0 {edge(9)} 0 {edge(9)+150p} {vdd} {edge(11)} {vdd} {edge(11)+150p} 0)
+vtrack1 track1_src 0 pwl(0 0 {edge(6)} 0 {edge(6)+150p} {vdd} {edge(7)} {vdd} {edge(7)+150p} 0)
 rtrack1 track1_src track1 1k
 vcmp_en cmp_en_src 0 0
 rcmp_en0 cmp_en_src cmp_en0 1k
 rcmp_en1 cmp_en_src cmp_en1 1k
 
-* CLOCK PATH AND CHANNELS
-* While the top-plate switches open, hold is low and every cdac switch and rail is off, so the sampler's load
-* is the cdac's array: here each bottom-plate net has one kit capacitor of its units' area. The full cdac
-* would add 4096 nodes to each run for no change at this edge.
+* CLOCK PATH
 xclkbuf clk pd clk_int vdd 0 clkbuf
-xbias pd vbn vdd 0 bias
 xclkgate0 clk_int track0 cmp_en0 samp0 cclk0 vdd 0 clkgate
 xsampler0 vinp vinn
 + bplp8_0 bplp7_0 bplp6_0 bplp5_0 bplp4_0 bplp3_0 bplp2_0 bplp1_0 bplp0_0 bphp8_0 bphp7_0 bphp6_0 bphp5_0 bphp4_0 bphp3_0 bphp2_0 bphp1_0 bphp0_0
 + bpln8_0 bpln7_0 bpln6_0 bpln5_0 bpln4_0 bpln3_0 bpln2_0 bpln1_0 bpln0_0 bphn8_0 bphn7_0 bphn6_0 bphn5_0 bphn4_0 bphn3_0 bphn2_0 bphn1_0 bphn0_0
 + topp0 topn0 vrefp samp0 hold0 vdd 0 sampler
-xarray0 topp0 topn0
-+ bplp8_0 bplp7_0 bplp6_0 bplp5_0 bplp4_0 bplp3_0 bplp2_0 bplp1_0 bplp0_0 bphp8_0 bphp7_0 bphp6_0 bphp5_0 bphp4_0 bphp3_0 bphp2_0 bphp1_0 bphp0_0
-+ bpln8_0 bpln7_0 bpln6_0 bpln5_0 bpln4_0 bpln3_0 bpln2_0 bpln1_0 bpln0_0 bphn8_0 bphn7_0 bphn6_0 bphn5_0 bphn4_0 bphn3_0 bphn2_0 bphn1_0 bphn0_0
-+ hold0 vdd 0 cdac_array
-xcomparator0 topn0 topp0 cclk0 cmp0 cmpb0 vbn vdd 0 comparator
-ccmp0 cmp0 0 10f
-
 xclkgate1 clk_int track1 cmp_en1 samp1 cclk1 vdd 0 clkgate
 xsampler1 vinp vinn
 + bplp8_1 bplp7_1 bplp6_1 bplp5_1 bplp4_1 bplp3_1 bplp2_1 bplp1_1 bplp0_1 bphp8_1 bphp7_1 bphp6_1 bphp5_1 bphp4_1 bphp3_1 bphp2_1 bphp1_1 bphp0_1
 + bpln8_1 bpln7_1 bpln6_1 bpln5_1 bpln4_1 bpln3_1 bpln2_1 bpln1_1 bpln0_1 bphn8_1 bphn7_1 bphn6_1 bphn5_1 bphn4_1 bphn3_1 bphn2_1 bphn1_1 bphn0_1
 + topp1 topn1 vrefp samp1 hold1 vdd 0 sampler
+
+* LOADS
+* CDAC ARRAY: while the top-plate switches open, hold is low and every cdac switch and rail is off, so the
+* sampler sees the array alone: each bottom-plate net is one capacitor of its units' area to its top plate, as
+* the kit's cmim_core model gives it at the corner (no series 55 mohm, no internal node, no unit mismatch:
+* neither reaches gtop), with the top-plate wire estimate. hold drives the cdac's first hold inverter.
+.subckt cdac_array topp topn
++ bplp8 bplp7 bplp6 bplp5 bplp4 bplp3 bplp2 bplp1 bplp0 bphp8 bphp7 bphp6 bphp5 bphp4 bphp3 bphp2 bphp1 bphp0
++ bpln8 bpln7 bpln6 bpln5 bpln4 bpln3 bpln2 bpln1 bpln0 bphn8 bphn7 bphn6 bphn5 bphn4 bphn3 bphn2 bphn1 bphn0
++ hold vdd vss
+cbplp8 topp bplp8 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbplp7 topp bplp7 cmim_core w=1.2 l=153.6 ; 128 half-units
+cbplp6 topp bplp6 cmim_core w=1.2 l=76.8 ; 64 half-units
+cbplp5 topp bplp5 cmim_core w=1.2 l=38.4 ; 32 half-units
+cbplp4 topp bplp4 cmim_core w=1.2 l=19.2 ; 16 half-units
+cbplp3 topp bplp3 cmim_core w=1.2 l=9.6 ; 8 half-units
+cbplp2 topp bplp2 cmim_core w=1.2 l=4.8 ; 4 half-units
+cbplp1 topp bplp1 cmim_core w=1.2 l=2.4 ; 2 half-units
+cbplp0 topp bplp0 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbphp8 topp bphp8 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbphp7 topp bphp7 cmim_core w=1.2 l=153.6 ; 128 half-units
+cbphp6 topp bphp6 cmim_core w=1.2 l=76.8 ; 64 half-units
+cbphp5 topp bphp5 cmim_core w=1.2 l=38.4 ; 32 half-units
+cbphp4 topp bphp4 cmim_core w=1.2 l=19.2 ; 16 half-units
+cbphp3 topp bphp3 cmim_core w=1.2 l=9.6 ; 8 half-units
+cbphp2 topp bphp2 cmim_core w=1.2 l=4.8 ; 4 half-units
+cbphp1 topp bphp1 cmim_core w=1.2 l=2.4 ; 2 half-units
+cbphp0 topp bphp0 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbpln8 topn bpln8 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbpln7 topn bpln7 cmim_core w=1.2 l=153.6 ; 128 half-units
+cbpln6 topn bpln6 cmim_core w=1.2 l=76.8 ; 64 half-units
+cbpln5 topn bpln5 cmim_core w=1.2 l=38.4 ; 32 half-units
+cbpln4 topn bpln4 cmim_core w=1.2 l=19.2 ; 16 half-units
+cbpln3 topn bpln3 cmim_core w=1.2 l=9.6 ; 8 half-units
+cbpln2 topn bpln2 cmim_core w=1.2 l=4.8 ; 4 half-units
+cbpln1 topn bpln1 cmim_core w=1.2 l=2.4 ; 2 half-units
+cbpln0 topn bpln0 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbphn8 topn bphn8 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cbphn7 topn bphn7 cmim_core w=1.2 l=153.6 ; 128 half-units
+cbphn6 topn bphn6 cmim_core w=1.2 l=76.8 ; 64 half-units
+cbphn5 topn bphn5 cmim_core w=1.2 l=38.4 ; 32 half-units
+cbphn4 topn bphn4 cmim_core w=1.2 l=19.2 ; 16 half-units
+cbphn3 topn bphn3 cmim_core w=1.2 l=9.6 ; 8 half-units
+cbphn2 topn bphn2 cmim_core w=1.2 l=4.8 ; 4 half-units
+cbphn1 topn bphn1 cmim_core w=1.2 l=2.4 ; 2 half-units
+cbphn0 topn bphn0 cmim_core w=1.2 l=1.2 ; 1 half-unit
+cwiretopp topp vss 50f
+cwiretopn topn vss 50f
+xmphold1 holdb hold vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as the cdac's
+xmnhold1 holdb hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; as the cdac's
+.ends cdac_array
+
+xarray0 topp0 topn0
++ bplp8_0 bplp7_0 bplp6_0 bplp5_0 bplp4_0 bplp3_0 bplp2_0 bplp1_0 bplp0_0 bphp8_0 bphp7_0 bphp6_0 bphp5_0 bphp4_0 bphp3_0 bphp2_0 bphp1_0 bphp0_0
++ bpln8_0 bpln7_0 bpln6_0 bpln5_0 bpln4_0 bpln3_0 bpln2_0 bpln1_0 bpln0_0 bphn8_0 bphn7_0 bphn6_0 bphn5_0 bphn4_0 bphn3_0 bphn2_0 bphn1_0 bphn0_0
++ hold0 vdd 0 cdac_array
 xarray1 topp1 topn1
 + bplp8_1 bplp7_1 bplp6_1 bplp5_1 bplp4_1 bplp3_1 bplp2_1 bplp1_1 bplp0_1 bphp8_1 bphp7_1 bphp6_1 bphp5_1 bphp4_1 bphp3_1 bphp2_1 bphp1_1 bphp0_1
 + bpln8_1 bpln7_1 bpln6_1 bpln5_1 bpln4_1 bpln3_1 bpln2_1 bpln1_1 bpln0_1 bphn8_1 bphn7_1 bphn6_1 bphn5_1 bphn4_1 bphn3_1 bphn2_1 bphn1_1 bphn0_1
 + hold1 vdd 0 cdac_array
-xcomparator1 topn1 topp1 cclk1 cmp1 cmpb1 vbn vdd 0 comparator
-ccmp1 cmp1 0 10f
+
+* COMPARATORS
+* In reset (cmp_en low, so cclk stays low) a comparator loads the path only through its inputs, on the top
+* plates, and its clock input, on the clock gate's cclk. Both are measured on the extracted comparator at
+* ss_cold, in reset, inputs at VREFP and biased by the bias cell (AC, 50 MHz to 5 GHz): 24.8 to 27.7 fF an
+* input with both inputs driven together, as the gtop edge drives the two top plates, and 9.5 to 9.7 fF on clk.
+* The bias cell feeds the comparators alone, so it leaves with them.
+ccmpinp0 topn0 0 26f
+ccmpinn0 topp0 0 26f
+ccmpclk0 cclk0 0 9.7f
+ccmpinp1 topn1 0 26f
+ccmpinn1 topp1 0 26f
+ccmpclk1 cclk1 0 9.7f
 
 .csparam vhalf = {vdd/2}
 .csparam tclk = {tclk}
-.options method=gear reltol=1e-3
-.save v(xsampler0.gtop) v(xsampler1.gtop)
-.tran 50p {t_end} 0 200p
+.csparam t_from0 = {edge(1)}
+.csparam t_from1 = {edge(7)}
+* reltol=1e-4: at 1e-3 up to 8 ps of a sample's skew sat on the shared clk_int node, and this bench at 1e-3
+* was up to 2 ps off its 1e-4 figure (design notes). The trapezoidal rule with a 1 ns maximum step takes about a
+* third fewer iterations than gear with 200 ps, for the same figure within 0.3 ps. clk_ps prints the clk_int
+* term itself: both clock gates load clk_int at both edges, so the circuit holds it near zero and it reads the
+* bench's own numerical error (up to about 1 ps a sample at 1e-4).
+.options method=trap reltol=1e-4
+.save v(xsampler0.gtop) v(xsampler1.gtop) v(clk_int)
+.tran 50p {t_end} 0 1n
 
 .control
 run
-meas tran gate0 when v(xsampler0.gtop)=$&vhalf rise=1 td=80n
-meas tran gate1 when v(xsampler1.gtop)=$&vhalf rise=1 td=180n
+meas tran gate0 when v(xsampler0.gtop)=$&vhalf rise=1 td=$&t_from0
+meas tran gate1 when v(xsampler1.gtop)=$&vhalf rise=1 td=$&t_from1
+meas tran clk0 when v(clk_int)=$&vhalf fall=1 td=$&t_from0
+meas tran clk1 when v(clk_int)=$&vhalf fall=1 td=$&t_from1
 let skew_ps = (gate1 - gate0 - 6*tclk)*1e12
+let clk_ps = (clk1 - clk0 - 6*tclk)*1e12
 let gate0_ns = gate0*1e9
 let gate1_ns = gate1*1e9
-print gate0_ns gate1_ns skew_ps
+print gate0_ns gate1_ns skew_ps clk_ps
 rusage time
 .endc
 .end
