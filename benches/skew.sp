@@ -132,12 +132,33 @@ ccmpclk1 cclk1 0 9.7f
 .csparam tclk = {tclk}
 .csparam t_from0 = {edge(1)}
 .csparam t_from1 = {edge(7)}
-* reltol=1e-4: at 1e-3 up to 8 ps of a sample's skew sat on the shared clk_int node, and this bench at 1e-3
-* was up to 2 ps off its 1e-4 figure (design notes). The trapezoidal rule with a 1 ns maximum step takes about a
-* third fewer iterations than gear with 200 ps, for the same figure within 0.3 ps. clk_ps prints the clk_int
-* term itself: both clock gates load clk_int at both edges, so the circuit holds it near zero and it reads the
-* bench's own numerical error (up to about 1 ps a sample at 1e-4).
-.options method=trap reltol=1e-4
+* TIME POINTS AT THE SAMPLING EDGES
+* The skew is a difference of two edges 100 ns apart, each found between time points. With the time step left to
+* reltol alone, the clk_int term (clk_ps below) read up to 1.1 ps at reltol=1e-4 and the paths up to 2 ps off at
+* 1e-3, from where the points fell on each edge (design notes). These two sources connect to nothing: their
+* corners put a time point every 10 ps over the 0.9 ns from each sampling clock edge to past gtop, so both edges
+* are resolved alike. With them, reltol=1e-3 gives the 1e-4 paths within 0.5 ps and clk_ps under 0.12 ps.
+vpoints0 points0 0 pwl(0p 0 10p 1m 20p 0 30p 1m 40p 0 50p 1m 60p 0 70p 1m 80p 0 90p 1m 100p 0 110p 1m 120p 0
++ 130p 1m 140p 0 150p 1m 160p 0 170p 1m 180p 0 190p 1m 200p 0 210p 1m 220p 0 230p 1m 240p 0 250p 1m
++ 260p 0 270p 1m 280p 0 290p 1m 300p 0 310p 1m 320p 0 330p 1m 340p 0 350p 1m 360p 0 370p 1m 380p 0
++ 390p 1m 400p 0 410p 1m 420p 0 430p 1m 440p 0 450p 1m 460p 0 470p 1m 480p 0 490p 1m 500p 0 510p 1m
++ 520p 0 530p 1m 540p 0 550p 1m 560p 0 570p 1m 580p 0 590p 1m 600p 0 610p 1m 620p 0 630p 1m 640p 0
++ 650p 1m 660p 0 670p 1m 680p 0 690p 1m 700p 0 710p 1m 720p 0 730p 1m 740p 0 750p 1m 760p 0 770p 1m
++ 780p 0 790p 1m 800p 0 810p 1m 820p 0 830p 1m 840p 0 850p 1m 860p 0 870p 1m 880p 0 890p 1m 900p 0) td={tclk/4+1.5*tclk}
+rpoints0 points0 0 1k
+vpoints1 points1 0 pwl(0p 0 10p 1m 20p 0 30p 1m 40p 0 50p 1m 60p 0 70p 1m 80p 0 90p 1m 100p 0 110p 1m 120p 0
++ 130p 1m 140p 0 150p 1m 160p 0 170p 1m 180p 0 190p 1m 200p 0 210p 1m 220p 0 230p 1m 240p 0 250p 1m
++ 260p 0 270p 1m 280p 0 290p 1m 300p 0 310p 1m 320p 0 330p 1m 340p 0 350p 1m 360p 0 370p 1m 380p 0
++ 390p 1m 400p 0 410p 1m 420p 0 430p 1m 440p 0 450p 1m 460p 0 470p 1m 480p 0 490p 1m 500p 0 510p 1m
++ 520p 0 530p 1m 540p 0 550p 1m 560p 0 570p 1m 580p 0 590p 1m 600p 0 610p 1m 620p 0 630p 1m 640p 0
++ 650p 1m 660p 0 670p 1m 680p 0 690p 1m 700p 0 710p 1m 720p 0 730p 1m 740p 0 750p 1m 760p 0 770p 1m
++ 780p 0 790p 1m 800p 0 810p 1m 820p 0 830p 1m 840p 0 850p 1m 860p 0 870p 1m 880p 0 890p 1m 900p 0) td={tclk/4+7.5*tclk}
+rpoints1 points1 0 1k
+
+* The trapezoidal rule with a 1 ns maximum step took about a third fewer iterations than gear with 200 ps for the
+* same figure within 0.3 ps. clk_ps prints the clk_int term itself: both clock gates load clk_int at both edges,
+* so the circuit holds it near zero and it reads the bench's own numerical error.
+.options method=trap reltol=1e-3
 .save v(xsampler0.gtop) v(xsampler1.gtop) v(clk_int)
 .tran 50p {t_end} 0 1n
 

@@ -386,49 +386,62 @@ folders were scratch folders under build/.
   likewise moved clk_int by 7.5 ps. The bench is unchanged: the row's figure is read as it stands, and a tighter bench
   is a decision for the row, not for this fix. Runs: the per-stage copies of samples 20004, 20006, 20008 (seed 2) and
   4 (seed 1) at reltol 1e-3, and of 20006 and 20008 at 1e-4; the 20 ps maximum-step copies were stopped unfinished.
-- **The skew bench cut to the clock path, at reltol 1e-4.** CI's 30 skew runs took about 31 CPU minutes at reltol
-  1e-3 and would take twice that at 1e-4. The bench now carries the clock buffer, both clock gates and both drawn
-  samplers (extracted), and in place of the rest what the path sees of it: each cdac bottom-plate net is one
-  capacitor of the kit's cmim_core model (no 55 mohm and internal node a unit), the comparators in reset are 26 fF
-  on each top plate and 9.7 fF on cclk (measured by AC on the extracted comparator in reset at ss_cold, inputs at
-  VREFP: 24.8 to 27.7 fF an input driven in common mode and 9.5 to 9.7 fF on clk, 50 MHz to 5 GHz), and the bias
-  cell, which feeds only the comparators, leaves. It starts from its operating point with VDD up and PD low (one
-  DC solution for every latch), tracks one cycle in place of two, and keeps channel 1's sampling edge six cycles
-  after channel 0's on the shared clk_int: 131 ns in place of 198. The clock-path instances come first, so a sample's
-  mismatch draws on the path do not depend on the loads; CI's draws are therefore new ones.
-  - Attempts, by the cost of one sample (seed 2, sample 2; ngspice on a copy of the signoff-written deck, two
-    cycles of tracking): gear with a 200 ps maximum step 8548 Newton iterations (1933 accepted and 582 rejected
-    time points), gear with 1 ns 7503, the trapezoidal rule with 1 ns 5555, at -2.46, -2.15 and -2.32 ps. Every
-    clock half-cycle costs 40 to 80 time points even when nothing but the clock moves, so the span and the edges,
+- **The skew bench cut to the clock path, with time points forced at its two sampling edges.** CI's 30 skew runs
+  took about 31 CPU minutes at reltol 1e-3 and would take twice that at 1e-4. The bench now carries the clock
+  buffer, both clock gates and both drawn samplers (extracted), and in place of the rest what the path sees of it:
+  each cdac bottom-plate net is one capacitor of the kit's cmim_core model (no 55 mohm and internal node a unit),
+  the comparators in reset are 26 fF on each top plate and 9.7 fF on cclk (measured by AC on the extracted
+  comparator in reset at ss_cold, inputs at VREFP: 24.8 to 27.7 fF an input driven in common mode and 9.5 to 9.7 fF
+  on clk, 50 MHz to 5 GHz), and the bias cell, which feeds only the comparators, leaves. It starts from its
+  operating point with VDD up and PD low (one DC solution for every latch), tracks one cycle in place of two, and
+  keeps channel 1's sampling edge six cycles after channel 0's on the shared clk_int: 131 ns in place of 198. The
+  clock-path instances come first, so a sample's mismatch draws on the path do not depend on the loads; CI's draws
+  are therefore new ones.
+  - Attempts, by the cost of one sample (sample 2; ngspice on a copy of the signoff-written deck, two cycles of
+    tracking, reltol 1e-4): gear with a 200 ps maximum step 8548 Newton iterations (1933 accepted and 582
+    rejected time points), gear with 1 ns 7503, the trapezoidal rule with 1 ns 5555, at -2.46, -2.15 and -2.32 ps.
+    Every clock half-cycle costs 40 to 80 time points even when only the clock moves, so the span and the edges,
     not the idle stretches, set the time. The bench keeps trap with a 1 ns step.
   - Reference: the present bench at reltol 1e-4 with its instances reordered so that the clock path draws first
     (the same circuit; without the reordering no sample of the two benches would share a draw). Samples 1 to 10,
-    reference / cut at 1e-4 / cut at 1e-3, in ps: -1.36 / -0.45 / +0.23, -2.69 / -2.35 / -2.05, +5.83 / +5.12 /
-    +5.18, -4.98 / -4.97 / -4.81, -4.19 / -4.23 / -2.22, -1.62 / -0.49 / -0.17, -7.62 / -7.50 / -8.08, -0.17 /
-    -0.22 / -1.13, +1.79 / +1.24 / +1.28, +7.93 / +8.18 / +8.73. Analysis CPU 127.5 s, 36.5 s and 19.7 s a sample
-    (1275, 365 and 197 s for the ten). At 1e-3 the cut bench is up to 1.97 ps off (sample 5) with its clk_int term
-    under 0.1 ps, so the error there is in the paths. At 3e-4 (trap, 1 ns) it took 27.7 s a sample and sample 5
-    put -3.65 ps on clk_int (-6.09 against -4.19): not adopted.
-  - The per-stage crossings (clk_int, samp, sampler track, gtop; ngspice on copies of the signoff-written decks)
+    reference / cut at 1e-4 / cut at 1e-3 / cut at 1e-3 with the forced time points, in ps: -1.36 / -0.45 / +0.23
+    / -0.42, -2.69 / -2.35 / -2.05 / -2.12, +5.83 / +5.12 / +5.18 / +5.12, -4.98 / -4.97 / -4.81 / -4.78, -4.19 /
+    -4.23 / -2.22 / -4.20, -1.62 / -0.49 / -0.17 / -0.69, -7.62 / -7.50 / -8.08 / -7.61, -0.17 / -0.22 / -1.13 /
+    +0.05, +1.79 / +1.24 / +1.28 / +1.41, +7.93 / +8.18 / +8.73 / +8.26. Analysis CPU a sample 127.5, 36.5, 19.7
+    and 30.9 s (1275, 365, 197 and 309 s for the ten). At 3e-4 (trap, 1 ns, no forced points) 27.7 s, and sample
+    5 put -3.65 ps on clk_int (-6.09 against -4.19): not adopted.
+  - Per-stage crossings (clk_int, samp, sampler track, gtop; ngspice on copies of the signoff-written decks)
     place the larger differences on the reference's own clk_int term, which the circuit holds near zero since
     both clock gates load clk_int at both edges: sample 1, reference clk_int -0.92 ps and paths -0.44 against the
-    cut bench's +0.05 and -0.50; sample 6, -1.05 and -0.57 against +0.06 and -0.55. Beyond sample 10, at the
-    largest samples of the 30: sample 21 -8.08 (clk_int +0.11) against -8.28 (+0.03); sample 23 -7.36 (+0.21)
-    against -7.68 (+0.09); sample 22 +3.53 (+1.03, paths +2.50) against +1.57 (-1.08, paths +2.65). So the paths
-    agree within 0.15 ps on every sample decomposed, but at reltol 1e-4 either bench can still put about 1 ps on
-    clk_int in a sample, and sample 22 differs by 1.96 ps through the two benches' clk_int terms of opposite sign.
-    The bench prints that term as clk_ps. On sample 22 the cut bench read clk_ps -0.85 (skew +1.68) with trap and a
-    200 ps step, and -0.33 (+2.56, paths +2.89) with gear and 1 ns: no setting tried removes it.
-  - 30 samples at ss_cold with the cut bench at 1e-4: 3 sigma -13.03 to +11.86 ps (mean -0.59, sigma 4.15; values
-    -8.28 to +8.18), clk_ps -1.08 to +0.23 (sigma 0.21). Analysis CPU 1222.6 s, 20.4 minutes (26.6 to 51.8 s a run
-    on this shared machine, the same decks as the ten above), plus about 4.6 s a run of parsing; against 31 minutes
-    for the present bench at 1e-3 and the aim of about 12. At 1e-3 the cut bench would take about 10 minutes, with
-    up to 2 ps of error a sample.
-  Runs (uncommitted bench on commit 021679a, scratch copies in build/cfg): `signoff sim build/cfg/ref.toml skew
-  --corner ss_cold --samples 10 -j 1` (reference), `signoff sim build/cfg/trap.toml ...` (cut, 1e-4, no clk_ps),
-  `build/cfg/r3.toml` (3e-4) and `build/cfg/r10.toml` (1e-3) likewise; `signoff sim signoff/twinsar.toml skew
-  --corner ss_cold --samples 30 -j 2 --out build/x/skew30` on the committed bench; the AC deck for the comparator
-  loads and the per-stage copies in /tmp/wt-skew2.
+    cut bench's (1e-4) +0.05 and -0.50; sample 6, -1.05 and -0.57 against +0.06 and -0.55; sample 21 -8.08
+    (clk_int +0.11) against -8.28 (+0.03); sample 23 -7.36 (+0.21) against -7.68 (+0.09); sample 22 +3.53 (+1.03,
+    paths +2.50) against +1.57 (-1.08, paths +2.65). So the paths agreed within 0.15 ps on every sample
+    decomposed, but at 1e-4 either bench could still put about 1 ps on clk_int in a sample. On sample 22 the cut
+    bench read clk_ps -0.85 with trap and a 200 ps step, and -0.33 with gear and 1 ns.
+  - Cause: each edge is found between time points, and where the points fall on the two edges 100 ns apart
+    differs. Forced time points every 5 ps over 1.1 ns at each sampling edge (a PWL source connected to nothing)
+    put sample 22 at +2.61 ps with clk_ps +0.03 at 1e-4, and at +2.77 (+0.05) at 1e-3, where sample 5 read -4.17
+    against -2.22 without them. A PULSE source with a pulse count for the same points did not force them (steps
+    of 40 to 88 ps in the window, sample 5 -6.14). Points every 10 ps over 0.9 ns from each sampling clock edge at
+    1e-3 read sample 22 +2.77 and sample 5 -4.20: the bench keeps these, at reltol 1e-3. On samples 1 to 10 (above)
+    it lies within 0.94 ps of the reference, within 0.27 ps of the 1e-4 bench's paths, and clk_ps is 0.01 to
+    0.08 ps.
+  - 30 samples at ss_cold with the cut bench at 1e-4 without forced points: 3 sigma -13.03 to +11.86 ps (mean
+    -0.59, sigma 4.15; values -8.28 to +8.18), clk_ps -1.08 to +0.23; analysis CPU 1222.6 s, 20.4 minutes (26.6
+    to 51.8 s a run on this shared machine), plus about 4.6 s a run of parsing.
+  - 30 samples at ss_cold with the bench as committed: 3 sigma -12.87 to +12.02 ps (mean -0.43, sigma 4.15; values
+    -8.02 to +8.26), clk_ps -0.01 to +0.11; analysis CPU 810.4 s, 13.5 minutes (21.8 to 36.0 s a run on this shared
+    machine), plus about 4.6 s a run of parsing; against about 31 minutes for the present bench at 1e-3 in CI and
+    the aim of about 12. Its paths (skew less clk_ps) lie within 0.51 ps of the 1e-4 run's on all 30 samples, and
+    it reads samples 21, 22 and 23 at -8.02, +2.77 and -7.47 against the reference's -8.08, +3.53 (paths +2.50) and
+    -7.36: within 1 ps of the reference on all 13 samples compared (largest 0.94 ps, sample 1, where the
+    reference's own clk_int term is -0.92).
+  Runs (uncommitted benches on commit 021679a, then commit fb5d01d for the 1e-4 form; scratch copies in build/cfg):
+  `signoff sim build/cfg/ref.toml skew --corner ss_cold --samples 10 -j 1` (reference), the same with
+  build/cfg/trap.toml (1e-4, no clk_ps), r3.toml (3e-4), r10.toml (1e-3) and comb.toml (1e-3 with the forced
+  points); `signoff sim signoff/twinsar.toml skew --corner ss_cold --samples 30 -j 2 --out build/x/skew30` (1e-4)
+  and `--out build/x/skew30c` (as committed); the AC deck for the comparator loads and the per-stage and
+  forced-point copies in /tmp/wt-skew2.
 
 ## Controller bench, reset test and flow
 
