@@ -40,25 +40,36 @@ cload_n outn 0 10f
 
 .options method=gear reltol=1e-4
 .save v(outp) v(outn) v(vbn) v(inp) v(inn)
-.tran 5p 5n
+* Maximum step 10 ps, half the time points of the former 5 ps (tstep, the default): an offset within about
+* 0.01 mV of a 5 ps run's; 50 ps moved two of five samples by one and two 0.049 mV steps of the bisection.
+* The decision is read 2.3 ns after the clock edge and the run ends there: decided in 0.34 ns at tt and 0.95 ns at
+* ss_cold for 0.8 mV (datasheet), with the fitted tau of 34 and 118 ps a latch 1 uV from its offset settles
+* within about 0.6 and 1.8 ns.
+.tran 5p 3.9n 0 10p
 
 .control
-* offset = the differential input at which the decision flips; 10 halvings of +-25 mV end at 0.05 mV
-set low = -25e-3
-set high = 25e-3
-repeat 10
+* offset = the differential input at which the decision flips; 9 halvings of +-12.5 mV end at 0.05 mV, on the
+* grid of the former 10 halvings of +-25 mV (5.4 sigma of the 30 samples' 2.3 mV at tt), one decision fewer
+set low = -12.5e-3
+set high = 12.5e-3
+repeat 9
   let middle = ($low + $high) / 2
   set middle = "$&middle"
   alterparam vdiff = $middle
   reset
   run
   let difference = v(outp) - v(outn)
-  meas tran decision find difference at=4.5n
+  meas tran decision find difference at=3.9n
   if decision > 0
     set high = $middle
   else
     set low = $middle
   end
+end
+* An offset beyond the bracket leaves one end untouched: the bench then prints an error and no figure.
+if ($low = -12.5e-3) | ($high = 12.5e-3)
+  echo "Error: the offset lies outside the bisection's bracket of +-12.5 mV (low $low, high $high)"
+  quit
 end
 let offset_mv = ($low + $high) / 2 * 1e3
 let cm_held = (v(inp) + v(inn)) / 2

@@ -133,6 +133,13 @@ def test_unreadable_offset_fails(line):
         fit.offsets([line])
 
 
+def test_offset_outside_the_bracket_fails():
+    lines = bisection_lines([30e-3, -1e-3], [(0.3e-9, 35e-12), (0.3e-9, 35e-12)])
+    lines.insert(-1, "fit_offset_outside_bracket 0.0249512 25e-3 -0.00102539 -0.000976562")
+    with pytest.raises(FitError, match="outside the bisection's bracket"):
+        fit.offsets(lines)
+
+
 # NOISE AND SKEW
 
 def test_ktc_noise_of_the_array():

@@ -100,6 +100,9 @@ def fit_lines(lines, key, fields):
 
 def offsets(lines):
     """Both comparators' offsets (volts at their inputs) from the bisection's last line."""
+    outside = [line for line in lines if line.startswith("fit_offset_outside_bracket")]
+    if outside:
+        raise FitError(f"a comparator offset lies outside the bisection's bracket: {outside[-1].strip()}")
     rows = fit_lines(lines, "fit_offset", 2)
     return rows[-1]
 

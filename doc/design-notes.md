@@ -613,3 +613,64 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   a 1 ns maximum step in the skew bench (20 % faster, but five samples' skew moved by up to 13 ps).
   Runs: model at tt on the patched and clean copies; the dac bench at tt on the patched copy; the skew bench
   at ss_cold, five samples each way.
+
+## Cost of the model's fits and of the offset bench
+
+Runs here: `signoff sim signoff/twinsar.toml model --corner C --samples 2` and `... comp_offset --corner tt
+--samples 5` on the drawn sampler and comparator extracted, once on a scratch copy of commit 021679a (before) and
+once on the work tree (after), and the fit's decks alone on those runs' headers and netlists (scratch copies with
+`rusage all`). The machine was shared throughout (load 6 to 9.5 on 8 cores), so a CPU figure moves by 10 to 30 %
+from run to run; before and after were run side by side where both are given. The scratch copy's runs are in
+/tmp/fitcost/base/build/x/ (model_tt_b, model_ss, co_tt), the work tree's in build/x/ (model_tt_f, model_ss with
+the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edited while model_tt_f ran, nothing that it simulates.
+
+- **Profile of one model run at tt, sample 1, before:** the fit's decks printed offset 46.6, noise 0.5, skew 29.6
+  and front 164.6 CPU seconds; Icarus compiled in 0.04 s and ran the 8192 words in 8.5 s; Python (the fit's
+  arithmetic, the equalizer and the FFT) about 1 s. ngspice's start-up, kit loading, parsing and subcircuit
+  expansion came to 0.6 s in the offset deck, 3.1 s in the skew deck and 6.6 s in the front deck (the 4096 cap_cmim
+  units, each with its own mismatch parameter); the rest is the transient, and in it matrix loading (the PSP
+  devices) 85 % of the analysis time. The offset deck's ten decisions each took 1220 time points of 6 ns: with no
+  maximum step the deck's tstep of 5 ps was its maximum step, whatever the circuit did. The front deck took 2960
+  time points (515 rejected) and 11504 iterations; its points gather at the events, 50 to 85 at each track start and
+  each sample and code, with steps of 20 to 60 ps through the sampler's tracking edge, so its truncation error
+  follows the circuit's own dynamics there.
+- **The offset deck now runs with a 10 ps maximum step:** 621 time points a decision against 1220, 24 against 60 CPU
+  s alone on tt sample 1's netlist, and 18.8 and 30.1 against 32.0 and 51.4 CPU s in side-by-side model runs
+  (samples 1 and 2). Offsets read the same bisection step at tt (samples 1, 2 and nominal); at ss_cold sample 1 the
+  same, at ss_cold sample 2 both comparators one 0.049 mV step apart (-2.026 against -1.978 mV, and -0.024 against
+  +0.024 mV): a finer bisection (0.4 uV) put the shift at 0.011 and 0.009 mV, each offset lying near a step's
+  boundary. The decision time at 1 mV moved by up to 2.7 ps and tau by up to 0.8 ps (tt) and 2.3 ps (ss_cold, tau
+  118 ps); against a 2 ps step the 10 ps run's decision times lie within 1.0 ps. Gains, DAC steps, skew, sampled
+  offset and distortion are unchanged (other decks); sndr 53.753, 53.604 and 53.801 dB at tt (samples 1, 2, nominal)
+  and 54.043 dB at ss_cold sample 1, unchanged to the printed 0.001 dB; at ss_cold sample 2 53.808 against 53.779 dB
+  (at ss_cold the offset deck was rerun on the old run's netlist and header, its offsets and decision times put into
+  that run's params, and the model rerun at the run's seed, which gave the old words exactly). The deck now also
+  stops the fit when an offset lies outside its +-25 mV bracket (an end that the bisection never moved), which it
+  printed before as an offset of about 25 mV. Tried and not kept: 50 ps (197 points, offsets the same but decision
+  times 5 to 60 ps shorter), 20 ps (decision times 3 to 13 ps apart), and a 50 ps step with a marker source whose
+  corners every 10 ps were to hold the step through the regeneration (1016 points: each breakpoint cut the step and
+  reset the integration order; slower, and an offset moved one step).
+- **comp_offset now runs with a 10 ps maximum step, 9 halvings of +-12.5 mV** (the same 0.049 mV grid as 10 halvings
+  of +-25 mV, one decision fewer) **and a 3.9 ns run read at its end** (against 5 ns read at 4.5 ns: a latch 1 uV
+  from its offset settles within about 0.6 ns of the clock edge at tt and 1.8 ns at ss_cold), and prints an error
+  and no figure when the offset lies outside the bracket (tried with a +-0.5 mV bracket on sample 1: signoff's error
+  check reads the line). Per sample, the five tt samples' decks run side by side, old and new: 18.1 CPU s before and
+  10.2 after (22.5 and 13.1 in an earlier pair, with the 5 ns run). Offsets, the same in each form: samples 1, 2, 3
+  and 5 identical, sample 4 -0.122 against -0.073 mV, one grid step (0.049 mV): a finer bisection on it put the
+  step's own shift at 0.013 mV (-0.0978 against -0.0843 mV), across the boundary at -0.0977 mV; a 2 ps step gave
+  -0.073 mV, as 5 ps. Tried and not kept: 50 ps (samples 2 and 4 moved by one and two grid steps). The +-12.5 mV
+  bracket is 5.4 sigma of the 30 samples' 2.3 mV at tt; an offset beyond it now fails the run rather than reading a
+  wrong figure.
+- **Tried and not kept in the skew deck: a 500 ps maximum step (against 200 ps).** At tt and at ss_cold sample 1 the
+  gate edges read the same to 0.1 ps and the deck took 622 against 842 points (13 to 20 % less CPU), but at ss_cold
+  sample 2 it stopped with 'timestep too small' on vdd at 88.4 ns, at the comparator clock's edge.
+- **Tried and not kept in the front deck:** trtol = 10 (2590 against 2960 points, 8 % less CPU at tt, but the DAC
+  steps moved 0.019 LSB, the fitted sampling delay 7.8 ps and the fitted x^3 term 16 %); maxord = 3 with gear gave
+  the same time points to the last (no effect). The front deck's cost is not cut here; with shorter slots and chgtol
+  = 1e-13 (above) every setting tried moved a figure or stopped.
+- **Per model run at tt after these changes,** side by side with the old code on the same machine load (samples 1, 2
+  and nominal, one worker each): 600 against 653 CPU s for the three runs with their extraction, about 200 against
+  218 a run; the fit's decks printed 162, 208 and 205 CPU s against 190, 228 and 213, the offset deck 18.8, 30.1 and
+  32.6 against 32.0, 51.4 and 43.2; Icarus adds 8.5 s and Python about 1 s. About 14 such runs in CI (9 sndr,
+  sndr_nominal, its planted fault's rerun, the top post at 3 corners) save about 4 to 6 CPU minutes, and
+  comp_offset's 30 samples about 4 to 4.7. Open: the front deck is about 70 % of a model run (124 to 151 CPU s).
