@@ -598,6 +598,53 @@ Runs here are on the extracted sampler and comparator and the other cells' schem
   ff_hot, against 0.151 and 0.109 at 1e-3 at tt and ss_cold, so at 1e-3 the figure itself carried up to 0.04 LSB of
   numerical error; each run took 23 to 24 minutes against 9. Runs: `.ci/run` on a clean clone of commit e2ca7bd
   (2589 s, 275 CPU minutes, twinsar.toml failed on that item alone); the clean clone of commit 8a3e934.
+- **The stiff event at regeneration is the StrongARM latch outrunning the step control; the crosstalk bench
+  stays at reltol=1e-4.** A scratch copy of the bench at reltol=1e-3 stopped at ff_hot as CI's
+  had (921.222 ns, step 1.25e-21 s, 'trouble with node track0'; 376 CPU s to the stop). A copy saving every node
+  from 917 ns with `set ngdebug` showed what happens: the last accepted steps were 27 and 29 ps, 0.26 ns after
+  rising edge 33, while channel 1's latch regenerated with a time constant of about 20 ps (set_p - set_n grew 4.3
+  times in 27 ps and 3.8 times in the next 29 ps); the step then failed with NaN and every retry failed with NaN
+  from 29 ps down to the minimum step (1e-20 s, one eighth of it reported). With Gear's second order the Jacobian
+  of the cross-coupled pair, about 1.5 C/dt - gm, is singular near a step of 1.5 time constants: the step control
+  judges each node's charge against its whole charge (floored at chgtol), not against the small differential that
+  grows, so it let the step reach that point. The Newton step then went to NaN (the PSP models, loaded through OSDI, limit no
+  voltage; which instance gave the first NaN was not found), and ngspice's OSDI load reads its start from the last iterate (CKTrhsOld) where the
+  built-in models predict from their accepted history, so no shorter step could recover. track0 is only the first
+  free node of the node list (after the sources' own nodes) and names every such stop. Runs: build/xt2/repro_ff
+  and build/xt2/all_ff (scratch copies of the deck at reltol=1e-3, `signoff sim ... --corner ff_hot`).
+  The 0.04 LSB that reltol=1e-3 moved the figure is truncation error, not Newton tolerance: at tt, reltol=1e-3
+  with trtol=1 read 0.107 LSB (1558 CPU s) and reltol=1e-4 with trtol=70 read 0.153 (902 CPU s), against 0.111 at
+  1e-4 and 0.151 at 1e-3. It is made after the falling edge before a judged decision: comparing CI's 1e-3 and
+  1e-4 runs at tt, channel 0's preamplifier differential in the 228.5 LSB victim's bit-2 frame parts by 1 to 3 mV
+  from the DAC move and the other channel's hold on (1414 ns) to the decision, and at the decision the
+  preamplifier is still recovering at 1 to 2 mV/ns, while the top plates agree within 0.03 mV.
+  Windows of reltol=1e-4 on a reltol=1e-3 run, set by the bench's own control block (`stop when time gt T`,
+  `option reltol=...`, `delete all`, `resume`; ngspice rereads the option at each resume, and a resume after the
+  transient's end starts the run again, so no stop may lie beyond t_end), carry the regeneration through but do
+  not give the 1e-4 figures. Not adopted; the bench stays at reltol=1e-4 (23 to 24 CPU minutes a corner).
+  - Windows from 0.3 ns before every comparator clock edge to 2.5 ns after it, and from the falling edge before
+    each judged decision (69 windows, 560 of the 1769 ns): ran through at every corner, 15.4, 16.1 and 15.6 CPU
+    minutes; 0.088, 0.065 and 0.021 LSB (tt, ss_cold, ff_hot) against 0.111, 0.069 and 0.038 at 1e-4.
+  - The same with each frame's whole judged span in one window, from the falling edge before its first judged
+    decision (33 windows, 759 ns): ran through, 15.0, 15.5 and 15.0 CPU minutes; 0.087, 0.092 and 0.021 LSB. At
+    ss_cold channel 1's bit 4, where the window opens, read +0.092 against -0.002 at 1e-4.
+  Runs: `signoff sim signoff/twinsar.toml crosstalk --corner CORNER --out build/xt2/win_CORNER` and
+  `build/xt2/ext_CORNER` on uncommitted forms of twinsar/crosstalk.py (tight_windows, tolerance_control), this
+  machine shared with other runs; CPU read from ps.
+  The figure is only reproducible to about 0.02 to 0.05 LSB a decision between settings that each look converged:
+  at tt the bit-2 figure of channel 0's 228.5 LSB victim read 0.026 LSB at 1e-4 and 0.087 with trtol=1 at 1e-3,
+  while the row's worst figures of those two runs agree within 0.004. A reference tighter than 1e-4 (trtol=1 at
+  1e-4, or 1e-5) would say which is right; not run. The top and sine benches' stops fit the same event, though
+  no run here shows it: they stop 0.8 to 1.6 ns after rising edges at ss_cold while a comparator regenerates, and
+  the top bench (reltol=1e-3; ngspice sets trtol=1 with its XSPICE controller) ran through at its default
+  settings but stopped with chgtol raised to 1e-13 or 3e-14, which lifts the step control's charge floor above
+  the latch nodes' own charge (about 1e-14 C) and lets the step grow through regeneration. Its stop at ff_hot
+  0.9 ns after a falling edge would be another latch (clock gate or clock buffer) and is not explained.
+  Tried and not kept: trtol=1 at reltol=1e-3 (right figure, 26 CPU minutes at tt); reltol=1e-4 with trtol=70
+  (wrong figure); reltol=3e-4 (ended by hand at 11 CPU minutes at tt, over the budget, no figure); reltol=1e-4
+  with trtol=70 and trtol=7 in the regeneration windows alone (ended by hand at ff_hot after 8.5 CPU minutes and
+  30 of 75 windows, over the budget); trtol=1 at reltol=1e-3 at ff_hot (ended by hand at 11 CPU minutes, no
+  figure). Runs: build/xt2/tr1_tt, r4t70_tt, r3e4_tt, cand1_ff_hot, tr1_ff_hot (scratch copies of the deck).
 - **The top bench's levels lost margin to the resized sampling edge.** In the clean-clone run of commit e2ca7bd the
   measured apertures were 303, 414 and 205 to 208 ps at tt, ss_cold and ff_hot, 13 to 23 ps earlier than the runs
   the deck's values came from: the narrower gtop driver crosses VDD/2 later, so the instant lies further before
