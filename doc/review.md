@@ -41,4 +41,4 @@ from U1 on from the clean clone of commit 8a3e934 (2026-12-21, SIGNOFF PASS on e
 | W4 | PD never raised in the wake states | logic bench from edge 3 to 71; `make pd-pulse` at three corners | open: the next work |
 | W5 | U7 parked with its levers untried; model_match_corners parked | the two levers tried on the drawn cells; the rows met again | closed: both levers tried (hold edge 3.1 to 1.13 ns, preamplifier pole 1.30 to 0.92 ns at ss_cold, four capacitor values compared); crosstalk and model_match_corners met at every corner and out of signoff/pending |
 | W6 | the drawn sampler's hold rose 3.10 ns after samp at ss_cold | sampler_timing's hold_delay row in sampler.toml; crosstalk row | closed: hold_delay 1125 ps at ss_cold (limit 1700), every gap kept (top_plate_first 314 ps, hold after the switches 150 ps, before them 690 ps at ff_hot); the pole's choice and its runs in the design notes |
-| W7 | a long whole-circuit sine at ss_cold stopped with 'timestep too small' | every whole-circuit run to its end; `make sine` at three corners | open: the stiff event at regeneration is not found; the crosstalk bench stopped at ff_hot at reltol=1e-3 in the clean clone of commit e2ca7bd (naming track0, as in three earlier runs) and runs at reltol=1e-4; `make sine` is the next work |
+| W7 | a long whole-circuit sine at ss_cold stopped with 'timestep too small' | every whole-circuit run to its end; `make sine` at three corners | open: the stiff event is found, not yet mended. In a scratch copy of the crosstalk bench at reltol=1e-3 at ff_hot, saving every node from 917 ns, channel 1's latch regenerated with a time constant of about 20 ps; the step grew to about 1.5 of it, where Gear's system for the cross-coupled pair is singular, the Newton step gave NaN, and every retry started from that iterate (the PSP models through OSDI limit no voltage) down to the minimum step. track0, which every stop names, is only the first free node. The crosstalk bench stays at reltol=1e-4; windows of 1e-4 around each comparator clock ran through at every corner in 15 to 16 CPU minutes but moved the row's figure by up to 0.024 LSB (design notes); `make sine` is the next work |
