@@ -791,3 +791,12 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   32.6 against 32.0, 51.4 and 43.2; Icarus adds 8.5 s and Python about 1 s. About 14 such runs in CI (9 sndr,
   sndr_nominal, its planted fault's rerun, the top post at 3 corners) save about 4 to 6 CPU minutes, and
   comp_offset's 30 samples about 4 to 4.7. Open: the front deck is about 70 % of a model run (124 to 151 CPU s).
+- **CI time: a looser step control through the wake-up's idle cycles (attempt, not kept).** The top bench with
+  `set xtrtol=7` from 320 ns to 1050 ns (after the supply ramp and PD release, before either channel's first frame,
+  where no comparator regenerates) and the default restored after, by stops in its control block: tt and ff_hot
+  gave the default deck's figures to the printed digit (codes, apertures, margins, power, model difference); ss_cold
+  stopped with 'timestep too small' at 2.172 us, a microsecond after the default was restored. The stiff event at
+  regeneration (W7) sits near the edge of convergence at ss_cold even at the default settings, so any change of the
+  path that leads to a decision can tip it; a setting for the whole-circuit run waits for that event's repair.
+  Run: a scratch copy of the top deck (build/x/top_xtr.sp) through a scratch copy of twinsar.toml, `signoff sim
+  ... top --corner tt,ss_cold,ff_hot` on commit 3d9c130's circuit (build/x/topxtr).
