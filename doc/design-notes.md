@@ -801,7 +801,7 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   Run: a scratch copy of the top deck (build/x/top_xtr.sp) through a scratch copy of twinsar.toml, `signoff sim
   ... top --corner tt,ss_cold,ff_hot` on commit 3d9c130's circuit (build/x/topxtr).
 - **CI time: the crosstalk bench with trapezoidal integration at reltol=1e-3 (attempt, not kept).** ff_hot ran
-  through in about 10 minutes (wall time on a machine running five simulations on six cores) and read 0.034 LSB
+  through in 7.2 minutes (wall time on a machine running five simulations on six cores) and read 0.034 LSB
   against 0.038 at gear and reltol=1e-4; tt stopped with 'timestep too small' at 581 ns, naming track0 as the gear
   runs at 1e-3 did: the regenerating latch's step limit (W7) holds for the trapezoidal rule as well. Run: a scratch
   copy of the deck (build/x/xt_trap.sp) through a scratch copy of twinsar.toml, `signoff sim ... crosstalk --corner
