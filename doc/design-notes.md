@@ -806,3 +806,8 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   runs at 1e-3 did: the regenerating latch's step limit (W7) holds for the trapezoidal rule as well. Run: a scratch
   copy of the deck (build/x/xt_trap.sp) through a scratch copy of twinsar.toml, `signoff sim ... crosstalk --corner
   tt,ff_hot` on commit 3d9c130's circuit (build/x/xttrap).
+- **The sine bench on the mended circuit, outside CI (first runs).** `signoff sim runs/outside.toml sine --corner
+  ss_cold,tt,ff_hot -j 3` on commit 3d9c130's circuit (drawn sampler and comparator, build/x/sine): at tt SINAD
+  55.51 dB against 55.91 dB for an ideal quantizer of the same sampled inputs (0.39 dB lost), SFDR 62.5 dB, the
+  model within 0 LSB of every word; at ff_hot 54.75 against 55.09 dB (0.34 dB lost), the model within 1 LSB; at
+  ss_cold the run stopped with 'timestep too small' at 3.17 us (W7), so the sine at ss_cold is still unproved.
