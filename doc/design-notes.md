@@ -811,3 +811,11 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   55.51 dB against 55.91 dB for an ideal quantizer of the same sampled inputs (0.39 dB lost), SFDR 62.5 dB, the
   model within 0 LSB of every word; at ff_hot 54.75 against 55.09 dB (0.34 dB lost), the model within 1 LSB; at
   ss_cold the run stopped with 'timestep too small' at 3.17 us (W7), so the sine at ss_cold is still unproved.
+- **The crosstalk bench at reltol=1e-3 with chgtol=1e-16 (attempt for CI's time, not kept; a lead for W7).** The
+  step control's charge floor (chgtol, 1e-14 C by default) lies above a latch node's own charge, so nothing limits
+  the step while a latch regenerates (the stiff event, W7). With the floor at 1e-16 C the bench ran to its end at
+  every corner, ff_hot included, where reltol=1e-3 alone had stopped: 0.080, 0.091 and 0.037 LSB at tt, ss_cold and
+  ff_hot against 0.111, 0.069 and 0.038 at reltol=1e-4, in 1412, 1491 and 1364 s of wall time on six cores shared
+  by up to six runs, no faster than reltol=1e-4. Not kept for CI; for the whole-circuit sine at ss_cold (W7) it is
+  the first candidate. Run: a scratch copy of the deck (build/x/xt_chg.sp) through a scratch copy of twinsar.toml,
+  `signoff sim ... crosstalk --corner tt,ff_hot,ss_cold -j 3` on commit 3d9c130's circuit (build/x/xtchg).
