@@ -43,16 +43,17 @@ doc/comparator_layout.png), and every bench simulates their extracted netlists, 
 clkgate and clkbuf are simulated from the schematic with estimated wire loads. The model's rows come from the
 real-number model, fitted at the same corner and mismatch sample from short runs of those same netlists.
 
-The table gives the figures of `.ci/run` on a clean clone of commit 8a3e934 with an empty HOME (2026-12-21),
-which ended SIGNOFF PASS for all three configurations (twinsar.toml, sampler.toml and comparator.toml). Its
-figures equal those of the clean clone of commit e2ca7bd, the run before it, in every row but crosstalk: there the
-crosstalk bench, at reltol=1e-3, stopped with 'timestep too small' at ff_hot, and it now runs at reltol=1e-4.
-The documents' own commit after 8a3e934 changes no source, bench or configuration. Only SIGNOFF PASS signs a configuration off; signoff/pending lists
-what is still open. doc/datasheet.md gives the same figures as a datasheet.
+The table gives the figures of `.ci/run` on a clean clone of commit ffebed0 pinned to two cores (`taskset -c
+0,1`) with an empty HOME (2026-12-21), which ended SIGNOFF PASS for all three configurations (twinsar.toml,
+sampler.toml and comparator.toml). Its figures equal those of the clean clone of commit 8a3e934, the run before
+it, in every row but sndr at ss_cold (53.81 against 53.78 dB: the fit's offset deck now takes a 10 ps step) and
+skew (the bench cut to the clock path). The documents' own commits after ffebed0 change no source, bench or
+configuration. Only SIGNOFF PASS signs a configuration off; signoff/pending lists what is still open.
+doc/datasheet.md gives the same figures as a datasheet.
 
 | row | limit | tt | ss_cold | ff_hot | from | state |
 |---|---|---|---|---|---|---|
-| sndr, worst of 3 mismatch samples | at least 50 dB | 53.60 | 53.78 | 53.29 | model | met; see the note on ss_cold below |
+| sndr, worst of 3 mismatch samples | at least 50 dB | 53.60 | 53.81 | 53.29 | model | met; see the note on ss_cold below |
 | thd_sampled | at most -60 dBc | -83.3 | -77.5 | -83.4 | extracted sampler and comparator | met |
 | comp_delay | at most 6 ns | 0.48 | 0.95 | 0.34 | extracted comparator | met, also in comparator.toml |
 | comp_offset, sigma of 30 samples | at most 4 mV | 2.27 | | | extracted comparator | met |
@@ -74,8 +75,11 @@ what is still open. doc/datasheet.md gives the same figures as a datasheet.
 gave 49.6 dB against 55.3 dB for an ideal quantizer of its own sampled inputs, while the model, fitted on
 single-channel runs, gave 54.0 dB: there the transistors disagreed with the model's row. The crosstalk row that
 stands for that mechanism is now met at every corner, and the model agrees with the whole circuit within 1 LSB at
-every corner on the moving input, but the sine has not yet been run through the mended circuit (`make sine`), so
-the model's sndr at ss_cold is not yet confirmed on the transistors.
+every corner on the moving input. The sine through the mended circuit, outside CI, lost 0.39 dB at tt and 0.34 dB
+at ff_hot against the ideal quantizer (55.51 against 55.91 dB, and 54.75 against 55.09 dB), with the model within 0
+and 1 LSB of every word; at ss_cold it stopped with 'timestep too small' at 3.17 us (the stiff event, W7), so the
+model's sndr at ss_cold is not yet confirmed on the transistors (`signoff sim runs/outside.toml sine` on commit
+3d9c130's circuit, design notes).
 
 The model bench fits the model at its corner and sample, then runs 8192 words of a -1 dBFS sine at
 2005/4096 x 10 MHz through the model and the real controller in Icarus. The equalizer reads each channel's
@@ -107,7 +111,7 @@ specification's sine at its instant (slopes up to 11 V/us) and is placed 0.05 LS
 times 50 ps from its decision's threshold; the slope is the pins' over the nanosecond before the instant, while
 the channel tracks. The deck delays its input by 221, 327 and 131 ps at tt, ss_cold and ff_hot, taken from that
 run's timing error. With those values the smallest margin left after a 50 ps instant error was 0.550, 0.551 and
-0.540 LSB (`signoff sim` of the top bench at the three corners on commit 8f78f06, design notes). The sine
+0.540 LSB at tt, ss_cold and ff_hot (the same in `signoff sim` of the top bench on commit 8f78f06, design notes). The sine
 bench's post reads its inputs at instants measured the same way.
 
 Each channel converts one frame that is never read after PD falls, because the top plates float through
@@ -129,12 +133,14 @@ The project's own rows, from the same run:
 | hold_delay (sampler.toml) | at most 1700 ps | 1125 ps | ss_cold, drawn sampler alone |
 | dac_weights | at most 0.5 LSB | 0.0023 LSB | ss_cold |
 | dac_settling | at most 6 ns | 5.11 ns | ss_cold |
-| skew, 3 sigma about the mean of 30 samples | within 20 ps | -18.6 to +19.0 ps | ss_cold |
+| skew, 3 sigma about the mean of 30 samples | within 20 ps | -12.9 to +12.0 ps | ss_cold |
 | power_converting | 14 words in the power window | 14 | tt |
 
-The skew row is met with little to spare, and the bench itself carries numerical error: in four of its largest
-samples 5.5 to 7.7 ps of the skew sat on the clock node that both channels share, which a tighter tolerance
-removed at twice the CPU (design notes, signoff/pending).
+The skew bench carries the clock path (clkbuf, both clock gates, both drawn samplers up to the top-plate
+switch gate) and what that path sees of the rest (each comparator as its input and clock capacitance, the cdac as
+one capacitor a bottom-plate net), with time points forced every 10 ps at both sampling edges: the shared clock
+node's share of each sample's skew, which once reached 8 ps of numerical error, is now under 0.12 ps. Removing
+the comparators and the bias cell changed the mismatch draws, so its samples are new ones (design notes).
 
 The four planted faults were each caught in that run: a missing Via1 in the comparator's layout (LVS in
 comparator.toml), bit 3's capacitors wired to bit 2's net (dac_weights_typical, 2.00 LSB), one half-unit where
@@ -143,30 +149,30 @@ the controller (logic_bench, 8,463 errors).
 
 ## Benches
 
-Minutes are each run's wall time in the clean-clone run of commit e2ca7bd (8 cores, eight runs at once, one
-thread each; the crosstalk line also gives commit 8a3e934's), from its folder's file times, so they stand for its CPU time under that load.
+Minutes are each run's wall time in the clean clone of commit ffebed0 pinned to two cores (`taskset -c 0,1
+bash .ci/run`, two runs at once, one thread each), from its folder's file times, so they stand for its CPU time.
 
 | bench | rows | runs | minutes a run |
 |---|---|---|---|
-| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | about 38 each, with its post's model fit |
-| model | sndr, offset_spur, sndr_nominal | 10, and 1 for the planted fault | about 4.5 (its fits printed 4.2 CPU minutes at tt, sample 1) |
-| skew | skew | 30 at ss_cold | 0.9 (27.8 in all) |
-| crosstalk | crosstalk | 3 | 9.0 at reltol=1e-3; the reltol=1e-4 runs of commit 8a3e934 took 23 to 24 minutes each |
-| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 8.1 |
-| comp_offset | comp_offset | 30 at tt | 0.4 (12.4 in all) |
-| dac | dac_weights, dac_weights_typical, dac_settling | 3, and 1 for the planted fault | 2.8 |
-| pd | pd_current | 1 | 4.1 |
-| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 4.5 (eight threads) |
-| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 1.3 |
-| sampler_timing (sampler.toml) | top_plate_first, the two gaps, hold_delay, drawn sampler alone | 3 | under 1 |
+| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | 34.5, 34.0 and 31.9, with its post's model fit |
+| crosstalk | crosstalk | 3 | 21.9, 24.1 and 23.4 at reltol=1e-4 |
+| model | sndr, offset_spur, sndr_nominal | 10, and 1 for the planted fault | 2.9 to 3.8 (34.4 in all) |
+| sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 5.9 to 7.3 |
+| skew | skew | 30 at ss_cold | 0.5 to 0.7 (17.6 in all) |
+| dac | dac_weights, dac_weights_typical, dac_settling | 3, and 1 for the planted fault | 2.2 to 2.8 |
+| comp_offset | comp_offset | 30 at tt | 0.1 to 0.2 (5.1 in all) |
+| pd | pd_current | 1 | 3.5 |
+| flow | flow_setup_slack, flow_hold_slack, flow_violations | 1 | 2.8 |
+| comparator | comp_delay, comp_polarity | 3, and 3 in comparator.toml | 0.7 to 0.9; 1.9 to 2.6 in comparator.toml |
+| sampler_timing (sampler.toml) | top_plate_first, the two gaps, hold_delay, drawn sampler alone | 3 | 1.0 to 1.7 |
 | bias, preamp_noise, logic | bias_startup; preamp_noise; logic_bench, logic_reset | 3; 3; 1 | under 0.5 |
 
-CI time: the clean clone of commit e2ca7bd took 2589 s and 275 CPU minutes on this 8-core machine with nothing
-else running. The bar is 160 CPU minutes, so that CI lands on a 2-core machine, and the specification's aim is 30
-minutes; both are missed and stand in signoff/pending. The landed macro's clone pinned to two cores took 186
-CPU minutes; the same benches took about 30 % longer each here, and the crosstalk bench now runs both channels at
-two levels each. The clean clone of commit 8a3e934 took 2761 s and 285 CPU minutes (a scratch crosstalk run shared the machine
-for its first 32 minutes); its crosstalk runs at reltol=1e-4 took 23 to 24 minutes each.
+CI time: that clone ended SIGNOFF PASS on every configuration in 8261 s (138 minutes) and 270 CPU minutes. The
+bars are 160 CPU minutes and 120 minutes of wall time on two cores, and the specification's aim is 30 minutes; all
+three are missed and stand in signoff/pending. The landed macro's two-core clone took 186 CPU minutes: since then
+the crosstalk bench judges both channels at two levels each at reltol=1e-4 (about 69 minutes against 16), while
+the skew bench (17.6 against 38) and the offset bench (5.1 against 9) were cut. The attempts are in the design
+notes.
 
 ## Running it
 

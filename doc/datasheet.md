@@ -16,7 +16,8 @@ twinsar/equalize.py (mean and mean absolute value of each channel, to channel 0'
 We give every figure with its source: the real-number model (fitted from short transistor runs at the same
 corner), transistors from the schematic, or the extracted layout of the drawn cells (the sampler and the
 comparator, capacitance only). Unless a line names another run, figures are from `.ci/run` on a clean clone of
-commit 8a3e934 with an empty HOME (2026-12-21), which ended SIGNOFF PASS on every configuration.
+commit ffebed0 pinned to two cores, with an empty HOME (2026-12-21), which ended SIGNOFF PASS on every
+configuration.
 
 ## Pins
 
@@ -79,7 +80,7 @@ mismatch samples at each corner, and their typ is the median of the three at tt.
 | preamplifier noise at its input, an estimate | .noise, latch in reset | 0.175 | 0.200 | 0.220 | mV rms | extracted comparator |
 | DAC weight error | every up and dn control, against the array's full scale | | 0.0009 | 0.0023 | LSB | schematic cdac, extracted load |
 | DAC settling to 0.25 LSB | slowest control | 2.21 | 3.29 | 5.11 | ns | schematic cdac, extracted load |
-| channel skew | 30 mismatch samples at ss_cold | -18.6 (mean - 3 sigma) | 0.2 (mean) | 19.0 (mean + 3 sigma) | ps | extracted sampler, a bench with up to 8 ps of numerical error a sample |
+| channel skew | 30 mismatch samples at ss_cold | -12.9 (mean - 3 sigma) | -0.4 (mean) | 12.0 (mean + 3 sigma) | ps | extracted sampler, the clock path and its loads; under 0.12 ps of numerical error a sample |
 | code error, 16 stepped conversions | whole circuit | 1 | 1 | 1 | LSB | whole circuit |
 | first word after PD release, from its steady code | 60 cycles after PD falls | 0 | 0 | 0 | LSB | whole circuit |
 | model against the whole circuit | the 16 stepped conversions | 1 | 1 | 1 | LSB | model and whole circuit |
@@ -95,9 +96,10 @@ moves its DAC, through the shared 50 ohm references. The sampler's hold rises 1.
 ss_cold, and the comparator's preamplifier forgets that kick within the 7 ns before the other channel's next
 decision: the additive disturbance is at most 0.111 LSB at any decision in the crosstalk bench, against 0.25 LSB.
 Before that repair the same bench read 1.96 LSB at ss_cold, and a sine near Nyquist through the whole circuit
-gave 49.6 dB against 55.3 dB for an ideal quantizer of its own samples, below the model's 54 dB. That sine has
-not been run again on the mended circuit, so the model's SNDR at ss_cold is not yet confirmed on the
-transistors. The power-down current is judged at ff_hot alone, where leakage is highest, and the analog power at
+gave 49.6 dB against 55.3 dB for an ideal quantizer of its own samples, below the model's 54 dB. On the mended
+circuit, outside CI, that sine lost 0.39 dB at tt and 0.34 dB at ff_hot against the ideal quantizer (55.51
+against 55.91 dB, 54.75 against 55.09 dB); at ss_cold it stopped with 'timestep too small' at 3.17 us, so the
+model's SNDR at ss_cold is not yet confirmed on the transistors (design notes). The power-down current is judged at ff_hot alone, where leakage is highest, and the analog power at
 tt alone.
 Each row is the one of the same name in the README's results table, with the same limit.
 
@@ -142,7 +144,7 @@ decision, so its SNDR is the sum of all of them, the distortion and the DAC's st
 | sampler distortion | 0.25 (-60 dBc) | 0.034 (-77.5 dBc at ss_cold) | sampler bench on the extracted sampler |
 | references, settling and capacitor mismatch | 0.20 and 0.10 | DAC step errors of 0.05 to 0.17 LSB | model fits, every up and dn step read near balance |
 | kT/C | 0.09 | 0.076 to 0.105 | model bench, array capacitance over a, an estimate |
-| skew | 0.08 (20 ps) | 0.023 (5.9 ps, worst model fit) | model fit; the skew bench's 3 sigma is 19.0 ps |
+| skew | 0.08 (20 ps) | 0.023 (5.9 ps, worst model fit) | model fit; the skew bench's 3 sigma is 12.9 ps |
 | all of them | 0.655 (51.7 dB) | 0.546 (53.29 dB) | model, ff_hot sample 1, the worst run |
 
 The skew of a fit is one sample's, while the skew bench gives the spread over 30 samples. A skew of 20 ps would

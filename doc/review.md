@@ -28,16 +28,16 @@ from U1 on from the clean clone of commit 8a3e934 (2026-12-21, SIGNOFF PASS on e
 | T4 | comparator benches missed the held top-plate CM | top bench prints it; comparator and offset benches held through transistor switches | closed: decisions see 0.810 to 0.884 V in the whole circuit; the comparator bench covers 0.784 to 0.909 V |
 | T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
 | T6 | wake-up only from power-up | `make pd-pulse` at tt, ss_cold and ff_hot on the drawn netlist; logic bench | reopened by U3: the PD pulse on the drawn netlist ran at ss_cold only (below); the logic bench raises PD at each of the 12 frame positions and releases it at 16 clock phases, 0 failures |
-| T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: CI took 3001 s and 201 CPU minutes on commit e93eb34 against 30 minutes and 200 CPU minutes; the top bench takes 24 to 31 minutes a corner with its post's fit (README, signoff/pending) |
+| T7 | seven whole-circuit transients in CI | one top bench a corner; `.ci/run` prints wall and CPU time | open: CI took 8261 s and 270 CPU minutes pinned to two cores on commit ffebed0; the top bench takes 32 to 35 minutes a corner with its post's fit (README, signoff/pending) |
 | U1 | the first word after PD release read one code high at ss_cold | scratch deck of four conversions after release at ss_cold, with probes (design notes); top bench at every corner (wake_error) | fixed: each channel converts one unread frame first; in the scratch deck the first read frame equals the steady frame to the printed digit (reference charge, VREFP, vbn, residue) and the words are exact. Top bench: wake error 0 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner, final deck) |
 | U2 | inputs above VDD while it ramps | every whole-circuit bench; README and datasheet pins tables | closed: the top bench holds its inputs at 0 V until VDD is up, the other whole-circuit benches ramp them with VDD, and the pins tables bound VINP and VINN to VDD + 0.3 V |
 | U3 | the wake from a PD pulse on the drawn netlist | `make pd-pulse`: a short pulse in mid-conversion and a long power-down with the top plates preset far from VREFP, at tt, ss_cold and ff_hot | open: ss_cold only, in the wake-up work's own runs (short pulse 0 LSB on the first form of the fix, long power-down 0 LSB on the final controller); tt and ff_hot were started and stopped for lack of time |
 | U4 | the model met the transistors only on held levels | top bench with each level on a piece of the specification's sine at its measured sampling instant | closed: 16 words at every corner, code error 1 LSB and wake error 0 at tt, ss_cold and ff_hot (limit 2); the model differs by 1 LSB at every corner (model_match and model_match_corners, limit 1) |
-| U7 | the whole circuit lost 5.7 dB against an ideal quantizer on a sine at ss_cold | crosstalk bench and its row at every corner, both channels; `make sine` | repaired at its cause, not yet proved on a sine: the drawn sampler's hold rises 1.13 ns after samp at ss_cold (3.1 ns before) and the preamplifier's pole is 0.92 ns with 6.3 fF limiting capacitors; the crosstalk row reads 0.111, 0.069 and 0.038 LSB at tt, ss_cold and ff_hot (clean clone of commit 8a3e934, limit 0.25, aim 0.12); `make sine` on the mended circuit is the next work |
-| V1 | CI does not land on a 2-core machine | `.ci/run` prints its wall and CPU time | open: the clean clones of commits e2ca7bd and 8a3e934 took 2589 s and 275 CPU minutes, and 2761 s and 285 CPU minutes, on 8 cores, against the bar of 160 (signoff/pending); no two-core figure was taken in this work |
-| W1 | sndr at ss_cold shown as met while the transistors disagreed there | README and datasheet; crosstalk row; `make sine` at ss_cold | open until the sine is rerun: the crosstalk row is met at every corner, and the README and datasheet say that the model's sndr at ss_cold is not yet confirmed on the transistors |
+| U7 | the whole circuit lost 5.7 dB against an ideal quantizer on a sine at ss_cold | crosstalk bench and its row at every corner, both channels; `make sine` | repaired at its cause, not yet proved on a sine: the drawn sampler's hold rises 1.13 ns after samp at ss_cold (3.1 ns before) and the preamplifier's pole is 0.92 ns with 6.3 fF limiting capacitors; the crosstalk row reads 0.111, 0.069 and 0.038 LSB at tt, ss_cold and ff_hot (two-core clean clone of commit ffebed0, limit 0.25, aim 0.12); the sine outside CI lost 0.39 and 0.34 dB at tt and ff_hot and stopped at ss_cold (W7), which the next issue carries |
+| V1 | CI does not land on a 2-core machine | `.ci/run` prints its wall and CPU time | open: the clean clone of commit ffebed0 pinned to two cores (`taskset -c 0,1 bash .ci/run`) ended SIGNOFF PASS on every configuration in 8261 s and 270 CPU minutes, against 120 minutes and 160 CPU minutes; the crosstalk bench at reltol=1e-4 takes 69 of them (signoff/pending, README) |
+| W1 | sndr at ss_cold shown as met while the transistors disagreed there | README and datasheet; crosstalk row; `make sine` at ss_cold | open until the sine runs at ss_cold: the crosstalk row is met at every corner; on the mended circuit the sine lost 0.39 dB at tt and 0.34 dB at ff_hot against the ideal quantizer and stopped at ss_cold with 'timestep too small' (W7), and the README and datasheet say that the model's sndr at ss_cold is not yet confirmed on the transistors |
 | W2 | the crosstalk bench judged one channel at one level and read a gain change as error | crosstalk bench: both channels, 228.5 and 255.5 LSB, the additive part parted from the gain change at bits 4, 3, 1 and 0; `make sine` rows | closed for the bench: the row judges the additive part of both channels (worst 0.111 LSB, gain changes under 2 %); the sine rows in runs/outside.toml are the next work |
-| W3 | sampling instants were estimates | top post measures each channel's instant from the charge it holds; the deck's apertures from those runs; levels placed 0.5 LSB plus slope x 50 ps from their thresholds; the sine post reads at the same instants | closed: instants measured in every top run (apertures 300 to 414 ps, 108 to 243 ps before the gate edge); the deck's input delays come from the measured timing error (221, 327 and 131 ps), the slope is read while the channel tracks, and the levels lie 0.05 LSB further out; the margin left after a 50 ps instant error is 0.550, 0.551 and 0.540 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner on commit 8f78f06); model_match_corners met at every corner |
+| W3 | sampling instants were estimates | top post measures each channel's instant from the charge it holds; the deck's apertures from those runs; levels placed 0.5 LSB plus slope x 50 ps from their thresholds; the sine post reads at the same instants | closed: instants measured in every top run (apertures 300 to 414 ps, 108 to 243 ps before the gate edge); the deck's input delays come from the measured timing error (221, 327 and 131 ps), the slope is read while the channel tracks, and the levels lie 0.05 LSB further out; the margin left after a 50 ps instant error is 0.550, 0.551 and 0.540 LSB at tt, ss_cold and ff_hot (top bench, `signoff sim` at each corner on commit 8f78f06, and the same in the two-core clean clone of commit ffebed0); model_match_corners met at every corner |
 | W4 | PD never raised in the wake states | logic bench from edge 3 to 71; `make pd-pulse` at three corners | open: the next work |
 | W5 | U7 parked with its levers untried; model_match_corners parked | the two levers tried on the drawn cells; the rows met again | closed: both levers tried (hold edge 3.1 to 1.13 ns, preamplifier pole 1.30 to 0.92 ns at ss_cold, four capacitor values compared); crosstalk and model_match_corners met at every corner and out of signoff/pending |
 | W6 | the drawn sampler's hold rose 3.10 ns after samp at ss_cold | sampler_timing's hold_delay row in sampler.toml; crosstalk row | closed: hold_delay 1125 ps at ss_cold (limit 1700), every gap kept (top_plate_first 314 ps, hold after the switches 150 ps, before them 690 ps at ff_hot); the pole's choice and its runs in the design notes |
