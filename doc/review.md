@@ -24,7 +24,7 @@ from U1 on from the clean clone of commit 8a3e934 (2026-12-21, SIGNOFF PASS on e
 | S3 | THD read from raw top plates measures the preamp | sampler bench applies each sample's code | fixed: the sampler bench applies each code; a raw reading at tt gave -72.1 against -83.6 dBc on the schematic (design notes) |
 | T1 | the DAC returned to mid on the other channel's decision edge | controller: up/dn registers clear on the falling edge while track is high; top bench levels 3 and 6 give the victim 0.5 LSB at that decision; `make delay-sweep` | closed: exact codes for both victims at every corner; the delay sweep at tt (schematic, before the clock path was resized) kept both victims right at 0, 0.1, 0.2 and 0.3 ns, with a 0.28 mV top-plate move at the other channel's frame edge |
 | T2 | the staircase left bits unexercised | level table with its rules checked by tests/test_levels.py; dac bench rows dac_weights and dac_settling | closed: every up and dn bit switches both ways; worst weight error 0.004 LSB and slowest settling 5.06 ns (ss_cold, 200 ps maximum step); the planted bit-3 wiring fault reads 2.0 LSB and is caught |
-| T3 | skew was read at samp, at tt, on three samples | skew bench, 30 samples at ss_cold on the extracted sampler | closed after the clock path was resized, with little margin: mean plus and minus 3 sigma -18.6 to 19.0 ps (commit e2ca7bd, sigma 6.3 ps; 22.3 ps sigma before the first resizing); the bench carries up to 8 ps of numerical error a sample (signoff/pending) |
+| T3 | skew was read at samp, at tt, on three samples | skew bench, 30 samples at ss_cold on the extracted sampler | closed: mean plus and minus 3 sigma -12.9 to +12.0 ps over 30 samples at ss_cold (two-core clean clone of commit ffebed0, sigma 4.1 ps; -18.6 to 19.0 on commit e2ca7bd with up to 8 ps of numerical error a sample); the bench now carries the clock path and its loads, with time points forced at both sampling edges, and the shared clock node's share of a sample's skew is under 0.12 ps |
 | T4 | comparator benches missed the held top-plate CM | top bench prints it; comparator and offset benches held through transistor switches | closed: decisions see 0.810 to 0.884 V in the whole circuit; the comparator bench covers 0.784 to 0.909 V |
 | T5 | references at their final value while VDD ramps | macro bench ramps them with VDD over 200 ns; pins table | closed: the README's pins table states the order |
 | T6 | wake-up only from power-up | `make pd-pulse` at tt, ss_cold and ff_hot on the drawn netlist; logic bench | reopened by U3: the PD pulse on the drawn netlist ran at ss_cold only (below); the logic bench raises PD at each of the 12 frame positions and releases it at 16 clock phases, 0 failures |
