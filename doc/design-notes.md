@@ -819,3 +819,7 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   by up to six runs, no faster than reltol=1e-4. Not kept for CI; for the whole-circuit sine at ss_cold (W7) it is
   the first candidate. Run: a scratch copy of the deck (build/x/xt_chg.sp) through a scratch copy of twinsar.toml,
   `signoff sim ... crosstalk --corner tt,ff_hot,ss_cold -j 3` on commit 3d9c130's circuit (build/x/xtchg).
+- **The sine at ss_cold with chgtol=1e-16 (started, not finished).** A scratch copy of the sine deck with the
+  charge floor at 1e-16 C (build/x/sine_chg.sp, `signoff sim` at ss_cold on commit 3d9c130's circuit) ran for 88
+  minutes without stopping and was ended by hand at the end of the session, so it gave no figure and says nothing
+  yet about W7; the next issue's sine work takes it up.
