@@ -823,3 +823,9 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   charge floor at 1e-16 C (build/x/sine_chg.sp, `signoff sim` at ss_cold on commit 3d9c130's circuit) ran for 88
   minutes without stopping and was ended by hand at the end of the session, so it gave no figure and says nothing
   yet about W7; the next issue's sine work takes it up.
+- **The first two-core clean clone failed on a time-out, not a figure.** Pinned to two cores (`taskset -c 0,1
+  bash .ci/run` on commit ac332eb), comparator.toml's comparator bench at tt had not finished within its 3
+  minutes: the three configurations run side by side, so six runs shared two cores while the drawn cells' DRC
+  ran, and a run of about one CPU minute waited behind them. Fix: `patience = 3` in the three configurations, so
+  every time-out is tripled; no limit changed. The rerun on commit ffebed0 ended SIGNOFF PASS on every
+  configuration in 8261 s and 270 CPU minutes.
