@@ -154,8 +154,8 @@ bash .ci/run`, two runs at once, one thread each), from its folder's file times,
 
 | bench | rows | runs | minutes a run |
 |---|---|---|---|
-| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | 34.5, 34.0 and 31.9, with its post's model fit |
-| crosstalk | crosstalk | 3 | 21.9, 24.1 and 23.4 at reltol=1e-4 |
+| top | function_tt, function, wake_error, power, model_match, model_match_corners, words, samp_in_decisions, power_converting | 3 | 31.9, 34.0 and 34.5 at tt, ss_cold and ff_hot, with its post's model fit |
+| crosstalk | crosstalk | 3 | 23.4, 24.1 and 21.9 at tt, ss_cold and ff_hot, reltol=1e-4 |
 | model | sndr, offset_spur, sndr_nominal | 10, and 1 for the planted fault | 2.9 to 3.8 (34.4 in all) |
 | sampler | thd_sampled, hold_after_switches, hold_before_switches, top_plate_first | 3 | 5.9 to 7.3 |
 | skew | skew | 30 at ss_cold | 0.5 to 0.7 (17.6 in all) |

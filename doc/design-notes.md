@@ -829,3 +829,9 @@ the skew deck's 500 ps step below, co_tt3); the offset deck's comments were edit
   ran, and a run of about one CPU minute waited behind them. Fix: `patience = 3` in the three configurations, so
   every time-out is tripled; no limit changed. The rerun on commit ffebed0 ended SIGNOFF PASS on every
   configuration in 8261 s and 270 CPU minutes.
+- **The skew bench's one cycle of tracking, checked against two.** The cut skew bench tracks each channel for one
+  cycle where the macro tracks for two. A scratch copy tracking two cycles (track from edge 0 to 2 and 6 to 8,
+  build/x/skew2cyc.sp) against the bench, samples 1 to 6 at ss_cold at the default seed: -0.64 against -0.42,
+  -2.32 against -2.12, +5.08 against +5.12, -4.97 against -4.78, -4.32 against -4.20 and -0.75 against -0.69 ps,
+  at most 0.22 ps apart, so one cycle is kept. Runs: `signoff sim` of the skew bench and of the scratch copy,
+  `--corner ss_cold --samples 6` (build/x/sk1, build/x/sk2), on commit b455a4d.
